@@ -1,0 +1,57 @@
+// LO drive trim SAR
+`timescale 1ns / 1ps
+
+module sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic [4:0] code,
+    output logic       done
+);
+
+    logic [1:0] sync;
+    logic       active;
+    logic [4:0] trial;
+    logic       any_high;
+
+    // synchronise reset release
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) sync <= 2'b00;
+        else        sync <= {sync[0], 1'b1};
+
+    // search, one decision per clock
+    // A high comparator means the swing is above target, so the trial bit is cleared.
+    // Five low decisions leave code 31, which means no LO reached the detector:
+    // done stays low and the search starts again from the MSB.
+    always_ff @(posedge clk or negedge sync[1])
+        if (!sync[1]) begin
+            active   <= 1'b0;
+            trial    <= 5'b00000;
+            code     <= 5'b00000;
+            any_high <= 1'b0;
+            done     <= 1'b0;
+        end else if (!active) begin
+            if (!done) begin
+                active   <= 1'b1;
+                trial    <= 5'b10000;
+                code     <= 5'b10000;
+                any_high <= 1'b0;
+            end
+        end else if (trial == 5'b00001) begin
+            if (any_high || cmp) begin
+                code[0] <= !cmp;
+                active  <= 1'b0;
+                trial   <= 5'b00000;
+                done    <= 1'b1;
+            end else begin
+                trial    <= 5'b10000;
+                code     <= 5'b10000;
+                any_high <= 1'b0;
+            end
+        end else begin
+            code     <= (cmp ? code & ~trial : code) | (trial >> 1);
+            trial    <= trial >> 1;
+            any_high <= any_high | cmp;
+        end
+
+endmodule
