@@ -6,7 +6,7 @@ CONFIG := signoff/downconverter.toml
 CORNER ?= tt
 WORK ?= build/work/make
 
-.PHONY: all rtl networks channel bench test pytest signoff clean
+.PHONY: all rtl sar-reset networks channel bench op-tables test pytest signoff clean
 
 all: rtl
 
@@ -16,6 +16,14 @@ rtl: build/rtl/sar.vvp
 build/rtl/sar.vvp: rtl/sar.sv rtl/sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/sar_cosim.sv rtl/sar.sv
+
+# reset test in Icarus
+sar-reset: build/rtl/sar_reset.vvp
+	vvp -n $<
+
+build/rtl/sar_reset.vvp: tb/sar_reset_tb.sv rtl/sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ tb/sar_reset_tb.sv rtl/sar.sv
 
 # ladder networks, written into cells/lna_networks.spice
 networks:
@@ -28,6 +36,11 @@ channel: rtl
 # any bench at one corner: make bench BENCH=lna_ac CORNER=ss_hot
 bench: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(WORK)
+
+# operating-point tables at the headroom corners
+op-tables: rtl
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold,ff_cold --out build/work/op
+	tclsh scripts/op_tables.tcl build/work/op/spec/headroom doc/operating_points.rst
 
 # tests and sign-off
 test: pytest signoff

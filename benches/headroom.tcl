@@ -22,18 +22,31 @@ if {$opt(log) eq ""} {fail "-log is required"}
 if {![string is double -strict $opt(on)]} {fail "-on is not a number: $opt(on)"}
 
 # collect the VBIC blocks of the log
-# Each block names up to three devices, then one row for each quantity.
+# Each block names up to three devices, then one row for each quantity. Long
+# names are cut to the column width, so devices are kept by position.
 if {[catch {open $opt(log)} channel]} {fail "cannot read $opt(log)"}
-set devices {}
-set order {}
+set rows {}
 set inside 0
 set number 0
+proc close_block {} {
+    upvar names names block block rows rows
+    if {![info exists names] || [llength $names] == 0} return
+    foreach quantity {vbe vbc} {
+        if {![dict exists $block $quantity]} {fail "devices [lindex $names 0] and on have no $quantity"}
+    }
+    foreach name $names vbe [dict get $block vbe] vbc [dict get $block vbc] {
+        lappend rows [list $name $vbe $vbc [expr {$vbe - $vbc}]]
+    }
+    set names {}
+}
 while {[gets $channel line] >= 0} {
     incr number
     set words [regexp -all -inline {\S+} $line]
     if {[string match "*VBIC: Vertical Bipolar*" $line]} {
+        close_block
         set inside 1
         set names {}
+        set block {}
         continue
     }
     if {!$inside} continue
@@ -54,28 +67,18 @@ while {[gets $channel line] >= 0} {
                     close $channel
                     fail "line $number of $opt(log): $quantity of $name is not a number: $value"
                 }
-                dict set devices $name $quantity $value
-                if {[lsearch -exact $order $name] < 0} {lappend order $name}
             }
+            dict set block $quantity $values
         }
         default {
+            close_block
             set inside 0
         }
     }
 }
+close_block
 close $channel
-if {[llength $order] == 0} {fail "no VBIC operating point in $opt(log)"}
-
-# derive V_CE of each device
-set rows {}
-foreach name $order {
-    foreach quantity {vbe vbc} {
-        if {![dict exists $devices $name $quantity]} {fail "$name has no $quantity in $opt(log)"}
-    }
-    set vbe [dict get $devices $name vbe]
-    set vbc [dict get $devices $name vbc]
-    lappend rows [list $name $vbe $vbc [expr {$vbe - $vbc}]]
-}
+if {[llength $rows] == 0} {fail "no VBIC operating point in $opt(log)"}
 
 # write the table
 if {$opt(table) ne ""} {

@@ -84,3 +84,12 @@ def test_missing_log_fails(tmp_path):
     print("missing log")
     done = subprocess.run(["tclsh", str(SCRIPT), "-log", str(tmp_path / "absent.log")], capture_output=True, text=True)
     assert done.returncode != 0 and "cannot read" in done.stderr
+
+
+def test_cut_names_kept_apart(tmp_path):
+    print("two devices whose names were cut alike")
+    done = run(tmp_path, block([("xlo_dac.xq", 0.8, -0.3), ("xlo_dac.xq", 0.8, -1.0)]))
+    found = figures(done.stdout)
+    assert found["hbt_count"] == 2
+    assert found["vce_max_v"] == pytest.approx(1.8)
+    assert found["vce_min_v"] == pytest.approx(1.1)

@@ -105,3 +105,11 @@ def test_missing_option_fails(tmp_path):
     write_wave(tmp_path / "wave.txt", [20.0] * 5)
     done = subprocess.run(["tclsh", str(SCRIPT), "-data", str(tmp_path / "wave.txt"), "-rf", "82e9"], capture_output=True, text=True)
     assert done.returncode != 0 and "-from" in done.stderr
+
+
+def test_lowest_under_another_name(tmp_path):
+    print("lowest gain printed under the name asked for")
+    write_wave(tmp_path / "wave.txt", [19.0, 20.0, 21.0, 22.0, 23.0])
+    found = figures(run(tmp_path / "wave.txt", 2e-9, "-lowest", "gain_min_schematic_db").stdout)
+    assert "gain_min_db" not in found
+    assert found["gain_min_schematic_db"] == pytest.approx(19.0, abs=0.02)
