@@ -11,7 +11,7 @@ dhawband-downconverter whole channel with the SAR acting
 * -50 dBm available per tone from 100 ohm differential is 2.83 mV open-circuit peak, half on each side.
 * -3 dBm of LO is 632 mV open-circuit peak.
 .param tone=1.4142m lo_half=0.3162
-.param det_ref=1.55 threshold=0.108
+.param det_ref=1.6 threshold=0.065
 
 * supplies
 vcc vcc 0 {vdd}
@@ -39,7 +39,9 @@ rlo_n lo_n_source lo_in_n 50
 
 * loads
 rif if_p if_n 100
-rlo_out lo_out_p lo_out_n 100
+* The next channel's LO input is AC-coupled and matched to 50 ohm a side.
+rlo_out_p lo_out_p 0 50
+rlo_out_n lo_out_n 0 50
 
 * bias currents
 iib_rf 0 ib_rf 200u

@@ -5,7 +5,7 @@ dhawband-downconverter HBT operating points
 
 * defaults for a run by hand
 .param vdd=3.3 vdd_logic=1.2
-.param det_ref=1.55 threshold=0.108
+.param det_ref=1.6 threshold=0.065
 
 * supplies
 vcc vcc 0 {vdd}
@@ -17,7 +17,9 @@ rrf_n rf_n 0 50
 rlo_p lo_in_p 0 50
 rlo_n lo_in_n 0 50
 rif if_p if_n 100
-rlo_out lo_out_p lo_out_n 100
+* The next channel's LO input is AC-coupled and matched to 50 ohm a side.
+rlo_out_p lo_out_p 0 50
+rlo_out_n lo_out_n 0 50
 
 * bias currents
 iib_rf 0 ib_rf 200u

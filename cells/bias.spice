@@ -15,6 +15,8 @@ xhelp_rf chelp_rf ib_rf brf gnd npn13G2 Nx=1
 xrch_rf vcc chelp_rf gnd rppd w=1u l=13u
 xbleed_rf brf gnd gnd rppd w=1u l=10.3u
 xcb_rf brf gnd cap_cmim w=20u l=20u
+* 1 pF on the reference node makes it the loop's dominant pole, so a current step settles without overshoot
+xcc_rf ib_rf gnd cap_cmim w=18u l=36u
 
 * rf lines
 * 200 ohm and 0.6 pF isolate each block's line
@@ -33,6 +35,7 @@ xhelp_lo chelp_lo ib_lo blo gnd npn13G2 Nx=1
 xrch_lo vcc chelp_lo gnd rppd w=1u l=13u
 xbleed_lo blo gnd gnd rppd w=1u l=10.3u
 xcb_lo blo gnd cap_cmim w=20u l=20u
+xcc_lo ib_lo gnd cap_cmim w=18u l=36u
 
 * lo lines
 xr_lo blo i_lo gnd rppd w=2u l=1.37u

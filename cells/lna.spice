@@ -12,15 +12,16 @@ xrb1_p bias_base base1_p gnd rppd w=1u l=11.3u
 xrb1_n bias_base base1_n gnd rppd w=1u l=11.3u
 
 * stage 1
-* Nx=8 at 4 mA, 0.5 mA a stripe, puts the noise optimum near 45 ohm
+* Nx=8 at 4 mA, 0.5 mA a stripe, puts the noise optimum near 50 ohm
 xq1_p coll1_p base1_p emit1_p gnd npn13G2 Nx=8
 xq1_n coll1_n base1_n emit1_n gnd npn13G2 Nx=8
 * 30 pH degeneration lifts the input resistance onto the noise optimum
 xle1_p emit1_p tail1 ind_q12 l=30p f0=82g
 xle1_n emit1_n tail1 ind_q12 l=30p f0=82g
-* cascode matches the common-emitter device
-xqc1_p out1_p bias_cascode coll1_p gnd npn13G2 Nx=8
-xqc1_n out1_n bias_cascode coll1_n gnd npn13G2 Nx=8
+* Nx=4 cascode, half the input device: 1 mA a stripe and 9.7 fF at the collector, which
+* lets the inter-stage network put 430 ohm there
+xqc1_p out1_p bias_cascode coll1_p gnd npn13G2 Nx=4
+xqc1_n out1_n bias_cascode coll1_n gnd npn13G2 Nx=4
 
 * stage 1 tail, 8.2 mA
 * five Nx=9 with 500/9 ohm, 182 uA a stripe as in the bias reference
@@ -35,9 +36,16 @@ xrt1c te1c gnd gnd rppd w=10u l=1.87u
 xrt1d te1d gnd gnd rppd w=10u l=1.87u
 xrt1e te1e gnd gnd rppd w=10u l=1.87u
 
+* stage 1 tail damper
+* The tail node's sink capacitance under the emitter inductors made the stage a
+* common-mode oscillator near 93 GHz. About 10 ohm with 2 pF damps the tail and is
+* invisible to the differential signal.
+xrdamp1 tail1 damp1 gnd rsil w=4u l=5u
+xcdamp1 damp1 gnd cap_cmim w=36u l=36u
+
 * inter-stage networks, collector fed from vcc, stage 2 base from bias_base
-* No collector resistor: the cascode (about 1.5k) drives the ladder, which presents its
-* synthesized 100 ohm at the collector. A resistive termination would cost 3 dB a stage.
+* No collector resistor: the cascode (several kohm) drives the ladder, which presents
+* about 430 ohm at the collector. A resistive termination would cost 3 dB a stage.
 xis_p out1_p base2_p vcc bias_base gnd lna_interstage
 xis_n out1_n base2_n vcc bias_base gnd lna_interstage
 
@@ -68,7 +76,11 @@ xrt2e te2e gnd gnd rppd w=10u l=1.87u
 xrt2f te2f gnd gnd rppd w=10u l=1.87u
 xrt2g te2g gnd gnd rppd w=10u l=1.87u
 
-* output networks into the mixer
+* stage 2 tail damper, as for stage 1
+xrdamp2 tail2 damp2 gnd rsil w=4u l=5u
+xcdamp2 damp2 gnd cap_cmim w=36u l=36u
+
+* output networks into the mixer, about 65 ohm at the collector
 xout_p out2_p out_p vcc gnd gnd lna_output
 xout_n out2_n out_n vcc gnd gnd lna_output
 

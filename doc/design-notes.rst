@@ -47,11 +47,110 @@ Stage-2 sink saturating
    The stage-2 tail sinks sat at 0.574 V at ss_cold. The cascode base
    divider was retapped to about 1.85 V, which gives 0.641 V.
 
-Noise at ss_hot
-   The noise figure is 8.97 dB at ss_hot against 8.5 dB. The Q = 12 input
-   inductors cost about 1.5 dB (7.47 dB with them lossless), and stage 2 and
-   the mixer weigh more at ss_hot's lower gain. Moving current into stage 1
-   (2 x 4.9 mA) reached only 8.76 dB. This row is open.
+Noise and gain at ss_hot, first attempt
+   The first LNA gave 10.3 dB into the mixer at tt and 5.7 dB at ss_hot, and
+   a noise figure of 8.97 dB at ss_hot against 8.5 dB. The Q = 12 input
+   inductors cost about 1.5 dB of noise figure (7.47 dB with them lossless),
+   and stage 2 and the mixer weigh more at ss_hot's lower gain. Moving
+   current into stage 1 (2 x 4.9 mA) reached only 8.76 dB, and extra current
+   bought only about 0.5 dB of gain. The three attempts that followed are
+   recorded below.
+
+Termination ratio too low
+   A tilted inter-stage ladder with every reflection zero in the left half
+   plane can present only about 100 ohm to a current-source collector.
+   Extracting it from stage 2's side with the first zero pair mirrored into
+   the right half plane presents about 430 ohm, worth about 6 dB at 82 GHz at
+   tt (``mirrored_zeros`` in the network table of ``synth/ladder.py``).
+
+Lossy collector resonator at the output
+   The first output ladder formed a collector resonator with a loaded Q near
+   8 against the inductors' 12, which cost about 2.3 dB. Mirroring the second
+   zero pair brings its Q to about 1.6.
+
+Corner shift of tilted bands
+   The slow and fast corners move the response by about 5 % (MIM capacitors
+   10 %, junction capacitances up to 17 %). Tilted bands centred on the RF
+   band gave 4 to 7 dB of estimated channel ripple at ss_hot or ff_cold.
+   Both tilted bands now sit low (inter-stage and output), which fixed it.
+
+Unrealistic elements
+   Some mirrored choices asked for 1.2 nH series inductors and 2.8 fF
+   capacitors. Every inductor is now kept under 600 pH and every capacitor
+   above about 5 fF.
+
+Lost DC block
+   A wide input band with a large device capacitance turned the input series
+   C into an inductor after absorption, which shorted the base (noise figure
+   about 47 dB). The ``dc_block`` option makes the script refuse that.
+
+Large stage-1 cascode
+   An Nx=8 stage-1 cascode put 17.7 fF on the collector. Nx=4 gives 2 dB more
+   available gain at ss_hot for about 0.3 dB more minimum noise figure.
+
+Ripple limit of the input match
+   With a 42 to 50 ohm match ratio, a 2nd-order Chebyshev input network is
+   realizable only up to about 0.033 dB of ripple.
+
+LNA attempts
+   Each attempt was run with ``signoff sim signoff/downconverter.toml lna_ac
+   lna_noise --corner tt,ss_hot,ss_cold,ff_cold`` on the schematic. Gains are
+   into the real mixer at 75, 82 and 90 GHz.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - ss_hot gain (dB)
+        - ss_hot NF (dB)
+        - Worst S11 (dB)
+        - Kept
+      * - 0
+        - first cut, 72 to 93 GHz input
+        - 4.86 / 5.66 / 7.55
+        - 8.97
+        - -13.00
+        - no
+      * - 1
+        - inter-stage and output re-synthesized for the cascode collectors,
+          stage-1 cascode Nx=4
+        - 13.70 / 14.18 / 15.49
+        - 7.39
+        - -11.53
+        - no
+      * - 2
+        - attempt 1 with a lower-loss input network, 62 to 104 GHz, 0.03 dB
+          ripple, against 42 ohm with 70 fF
+        - 14.45 / 14.86 / 16.29
+        - 6.44
+        - -12.03
+        - yes
+      * - 3
+        - attempt 2 with both tilted bands moved up
+        - 12.98 / 12.94 / 15.61
+        - 6.47
+        - -12.47
+        - no
+
+   Attempt 3 tolerates extra capacitance on the stage-1 collector better
+   (5 fF more moves the estimated ss_hot channel ripple to 2.8 dB against
+   6.3 dB for attempt 2), but it gains less. When the LNA is drawn, the
+   inter-stage network must be re-synthesized from the extracted collector
+   capacitance.
+
+Common-mode oscillation of the LNA
+   With the second attempt in the whole channel, the gain at 82 GHz came out
+   5 dB under the sum of the block figures and rose with input level. The
+   LNA oscillated in common mode near 93 GHz with about 1.1 V peak to peak at
+   the stage-1 outputs. Each stage's shared tail sees only the sinks'
+   capacitance under the emitter inductors, which gives a negative input
+   resistance in common mode. The Edwards-Sinsky factor of ``lna_ac`` sees
+   the differential mode only, so it missed this. About 10 ohm of rsil with
+   2 pF on each tail damps it, and the ``lna_cm`` bench now kicks the LNA in
+   common mode and holds the ringing 2 ns later under a tenth of the first
+   response (row ``lna_common_mode_stability``). Base stoppers on the
+   cascodes and a 43 ohm damper did not suffice.
 
 Mixer and IF chain
 ------------------
@@ -81,3 +180,14 @@ Peak-to-peak reading of the IF
    A peak-to-peak measure read the IF 7 % high, because the 147 GHz LO plus
    RF product rides on it. IF amplitudes are now taken by a single-frequency
    projection over a window of whole cycles (``benches/tones.tcl``).
+
+Bias references
+---------------
+
+Beta-helper loop ringing
+   The reference diode and its beta helper form a local loop whose only
+   capacitance sat on the bias line. A 10 % step of the bench current
+   overshot the line's final value by 39 % in a first check on the bias cell
+   alone, and by 9 % at tt with the whole channel loading it. 1 pF of
+   cap_cmim on each reference node makes that node the dominant pole. The
+   ``bias_step`` bench now shows 1.5 % at tt and 4.1 % at ff_cold.

@@ -11,6 +11,7 @@ module sar (
 
     logic [1:0] sync;
     logic       active;
+    logic       verify;
     logic [4:0] trial;
     logic       any_high;
 
@@ -19,17 +20,29 @@ module sar (
         if (!rst_n) sync <= 2'b00;
         else        sync <= {sync[0], 1'b1};
 
-    // search, one decision per clock
+    // search, one decision per clock, then one check of the final code
     // A high comparator means the swing is above target, so the trial bit is cleared.
-    // Five low decisions leave code 31, which means no LO reached the detector:
-    // done stays low and the search starts again from the MSB.
+    // Five low decisions leave code 31, which means no LO reached the detector, and
+    // a high check means the LO arrived part-way through the search. Either way done
+    // stays low and the search starts again from the MSB.
     always_ff @(posedge clk or negedge sync[1])
         if (!sync[1]) begin
             active   <= 1'b0;
+            verify   <= 1'b0;
             trial    <= 5'b00000;
             code     <= 5'b00000;
             any_high <= 1'b0;
             done     <= 1'b0;
+        end else if (verify) begin
+            verify <= 1'b0;
+            if (cmp) begin
+                active   <= 1'b1;
+                trial    <= 5'b10000;
+                code     <= 5'b10000;
+                any_high <= 1'b0;
+            end else begin
+                done <= 1'b1;
+            end
         end else if (!active) begin
             if (!done) begin
                 active   <= 1'b1;
@@ -41,8 +54,8 @@ module sar (
             if (any_high || cmp) begin
                 code[0] <= !cmp;
                 active  <= 1'b0;
+                verify  <= 1'b1;
                 trial   <= 5'b00000;
-                done    <= 1'b1;
             end else begin
                 trial    <= 5'b10000;
                 code     <= 5'b10000;

@@ -136,13 +136,35 @@ def check_realizable(spec):
 
 # Darlington synthesis
 
+def mirror_zeros(spec, roots):
+    """Reflect the chosen zero pairs (lowest frequency first) into the right half plane."""
+    chosen = spec.get("mirrored_zeros", [])
+    if not chosen:
+        return roots
+    scale = max(1.0, max(abs(r) for r in roots))
+    if any(abs(r.real) < 1e-5 * scale for r in roots):
+        raise SynthesisError(f"{spec['name']}: a reflection zero on the frequency axis "
+                             f"cannot be mirrored")
+    upper = sorted((r for r in roots if r.imag > 1e-9 * scale), key=lambda r: r.imag)
+    if 2 * len(upper) != len(roots):
+        raise SynthesisError(f"{spec['name']}: reflection zeros do not come in complex pairs")
+    if max(chosen) >= len(upper):
+        raise SynthesisError(f"{spec['name']}: mirrored_zeros has index {max(chosen)}, "
+                             f"but there are {len(upper)} pairs")
+    mirrored = []
+    for k, r in enumerate(upper):
+        r = complex(-r.real, r.imag) if k in chosen else r
+        mirrored += [r, r.conjugate()]
+    return mirrored
+
+
 def reflection(spec):
-    """Gamma(s) = sign * N(s) / D(s) with both root sets in the left half plane."""
+    """Gamma(s) = sign * N(s) / D(s), D in the left half plane and N as chosen by mirrored_zeros."""
     numerator, denominator = insertion_loss(spec)
     e_s = in_s(poly.polysub(numerator, denominator))
     f_s = in_s(numerator)
     d = from_roots(half_roots(f_s, "loss denominator"))
-    n = from_roots(half_roots(e_s, "reflection numerator"))
+    n = from_roots(mirror_zeros(spec, half_roots(e_s, "reflection numerator")))
 
     # Scale N so that |Gamma|^2 fits the target in least squares
     w = np.linspace(0.3, 3.0, 61)
@@ -252,6 +274,13 @@ def validate(raw):
     numbers += list(spec.get("band_hz", []))
     if spec.get("match_ratio") is not None:
         numbers.append(spec["match_ratio"])
+    if not isinstance(spec.get("dc_block", False), bool):
+        raise SynthesisError(f"{name}: dc_block must be true or false")
+    mirrored = spec.get("mirrored_zeros", [])
+    if not isinstance(mirrored, list) or \
+            any(isinstance(k, bool) or not isinstance(k, int) or k < 0 for k in mirrored) or \
+            len(set(mirrored)) != len(mirrored):
+        raise SynthesisError(f"{name}: mirrored_zeros must be a list of distinct pair indices")
     for key in ("source", "load"):
         numbers += list(spec[key].values())
     if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v)
@@ -323,6 +352,9 @@ def absorb(spec, elements, port, index):
         inverse = 1.0 / value - 1.0 / model["c_series"]
         if inverse > 0.0:
             elements[index][1] = 1.0 / inverse
+        elif spec.get("dc_block"):
+            raise SynthesisError(f"{spec['name']}: the {port} capacitance is below the series C, "
+                                 f"which must stay a capacitor to block DC")
         else:
             # A device C below the ladder's takes a series L, exact at the band centre
             elements[index] = ["series_L", -inverse / spec["w0"] ** 2]
@@ -380,38 +412,49 @@ def synthesize(raw):
 # Networks of the LNA
 
 # Stage 1 (Nx=8, 4 mA, 30 pH degeneration) sees its noise optimum through the input
-# network. conj(Z_opt) is about 48 ohm with 55 fF and the input impedance 37 ohm with
-# 59 fF from 72 to 93 GHz, so the model takes 42 ohm with 57 fF.
-# The tilted networks are mapped to wider bands than the input, because a narrower band
-# gives element spreads above 50 that a Q of 12 cannot hold.
-# Stage 2 (Nx=4, 5.5 mA) has an input of 30 ohm with 42 fF, taken in parallel form at
-# the band centre (99 ohm with 29 fF). Collector capacitances include 5 fF of wiring.
+# network. At 82 GHz conj(Z_opt) is about 50 ohm with 94 fF and the input impedance
+# 37 ohm with 68 fF, so the model takes 42 ohm with 70 fF. The input band is mapped
+# wider than 75 to 90 GHz, because the resonator Q falls with it and the Q = 12
+# inductors then cost less noise. The series C is the base's DC block.
+# The cascode collectors (several kohm with 14.7 fF, 5 fF of it wiring) drive the tilted
+# networks as current sources. The inter-stage network is therefore extracted from
+# stage 2's side and its first reflection zero is mirrored, which puts about 430 ohm on
+# stage 1's collector with only its own shunt L there. Stage 2 (Nx=4, 5.75 mA) has an
+# input of 31 ohm with 43 fF, taken in parallel form at the band centre (97.6 ohm with
+# 29.1 fF). The output network mirrors its second zero, which keeps stage 2's collector
+# node at a loaded Q near 1.6 and every L under 600 pH.
+# Both tilted bands sit below the 75 to 90 GHz band centre, because the slow corner's
+# larger capacitances pull the response down by about 5 % and the fast one pushes it up
+# by as much. With centred bands the LNA gain plus the mixer and IF chain's own slope
+# varied by 4 to 5 dB across the band at ff_cold.
 # The mixer's base (25 ohm and 20.2 fF) has a higher Q than the output network's last
 # series C, so that C becomes a series L that is exact at the band centre.
 LNA_NETWORKS = [
     {
         "name": "lna_input",
         "order": 2,
-        "ripple_db": 0.02,
+        "ripple_db": 0.03,
         "mapping": "bandpass",
-        "band_hz": [72e9, 93e9],
+        "band_hz": [62e9, 104e9],
         "topology": ["shunt_C", "shunt_L", "series_L", "series_C"],
         "source": {"r": 50.0},
-        "load": {"r": 42.0, "c_series": 57e-15},
+        "load": {"r": 42.0, "c_series": 70e-15},
         "match_ratio": 42.0 / 50.0,
+        "dc_block": True,
         "pins": ["in", "out"],
     },
     {
         "name": "lna_interstage",
         "order": 2,
-        "ripple_db": 0.25,
+        "ripple_db": 0.5,
         "tilt_db_per_octave": 6.0,
         "mapping": "bandpass",
-        "band_hz": [60e9, 110e9],
+        "band_hz": [56e9, 116e9],
         "topology": ["shunt_C", "shunt_L", "series_C", "shunt_L"],
-        "source": {"c_parallel": 24.4e-15},
-        "load": {"r": 99.0, "c_parallel": 29e-15},
-        "pins": ["in", "out"],
+        "mirrored_zeros": [0],
+        "source": {"r": 97.6, "c_parallel": 29.1e-15},
+        "load": {"c_parallel": 14.7e-15},
+        "pins": ["out", "in"],
     },
     {
         "name": "lna_output",
@@ -419,9 +462,10 @@ LNA_NETWORKS = [
         "ripple_db": 0.1,
         "tilt_db_per_octave": 6.0,
         "mapping": "bandpass",
-        "band_hz": [65e9, 100e9],
+        "band_hz": [58e9, 97e9],
         "topology": ["shunt_C", "shunt_L", "series_C", "series_L", "shunt_L", "series_C"],
-        "source": {"c_parallel": 15.5e-15},
+        "mirrored_zeros": [1],
+        "source": {"c_parallel": 14.7e-15},
         "load": {"r": 25.0, "c_series": 20.2e-15},
         "pins": ["in", "out"],
     },
@@ -478,6 +522,11 @@ def generate(networks):
         lines.append(f"* {spec['name']}: order {spec['order']}, {spec['ripple_db']} dB ripple, "
                      f"{spec['band_hz'][0] / 1e9:.0f} to {spec['band_hz'][1] / 1e9:.0f} GHz, "
                      f"tilt {spec.get('tilt_db_per_octave', 0.0):.0f} dB per octave")
+        if spec.get("mirrored_zeros"):
+            pairs = ", ".join(str(k) for k in spec["mirrored_zeros"])
+            lines.append(f"* reflection zero pairs {pairs} mirrored (counted from the lowest), "
+                         f"elements listed from the {spec['pins'][0]} pin")
+            print(f"  mirrored zero pairs {pairs}, extracted from the {spec['pins'][0]} pin")
         for (element, ideal), (kind, built) in zip(result["ladder"], result["elements"]):
             unit, scale = ("pH", 1e12) if element.endswith("L") else ("fF", 1e15)
             built_unit, built_scale = ("pH", 1e12) if kind.endswith("L") else ("fF", 1e15)

@@ -102,12 +102,50 @@ def test_bandpass_mapping_of_the_prototype():
     assert result["elements"][0][1] == pytest.approx(g1 / fbw / (1.0 * w0), rel=1e-3)
 
 
+def tilted_case(**changes):
+    case = {"name": "tilted", "order": 2, "ripple_db": 0.25, "tilt_db_per_octave": 6.0,
+            "mapping": "bandpass", "band_hz": [60e9, 110e9],
+            "topology": ["shunt_C", "shunt_L", "series_C", "shunt_L"],
+            "source": {"r": 1.0}, "load": {}}
+    case.update(changes)
+    return case
+
+
+def test_mirrored_zeros_reverse_the_ladder():
+    print("mirroring every reflection zero and extracting the reversed topology")
+    plain = ladder.synthesize(tilted_case())
+    values, load = plain["normalized"], plain["load"]
+    mirrored = ladder.synthesize(tilted_case(topology=["shunt_L", "series_C", "shunt_L", "shunt_C"],
+                                             mirrored_zeros=[0, 1]))
+    # Seen from the far end, the ladder is renormalized to its own load
+    expected = [values[3] / load, values[2] * load, values[1] / load, values[0] * load]
+    print(f"  forward {np.round(values, 4)}, load {load:.4f}")
+    print(f"  mirrored {np.round(mirrored['normalized'], 4)}, load {mirrored['load']:.4f}")
+    assert np.allclose(mirrored["normalized"], expected, rtol=1e-6)
+    assert mirrored["load"] == pytest.approx(1.0 / load, rel=1e-6)
+
+
+@pytest.mark.parametrize("pairs", [[0], [1], [0, 1]])
+def test_mirrored_zeros_keep_the_target(pairs):
+    print(f"mirroring pairs {pairs} of the tilted function")
+    plain = ladder.synthesize(tilted_case())
+    result = ladder.synthesize(tilted_case(mirrored_zeros=pairs))
+    error = reflection_error(result["spec"], result["normalized"], result["load"])
+    print(f"  load {result['load']:.4f} against {plain['load']:.4f}, worst error {error:.2e}")
+    assert error < 1e-6
+    assert abs(result["load"] / plain["load"] - 1.0) > 0.5
+
+
 @pytest.mark.parametrize("case, message", [
     ("ladder_below_zero_db.json", "below 0 dB"),
     ("ladder_tilt_below_zero_db.json", "below 0 dB"),
     ("ladder_wrong_length.json", "needs 4"),
     ("ladder_nan.json", "NaN"),
     ("ladder_negative_ripple.json", "ripple must be positive"),
+    ("ladder_mirror_on_axis.json", "cannot be mirrored"),
+    ("ladder_mirror_out_of_range.json", "there are 2 pairs"),
+    ("ladder_mirror_repeated.json", "distinct pair indices"),
+    ("ladder_dc_block_lost.json", "block DC"),
 ])
 def test_bad_functions_are_rejected(tmp_path, case, message):
     print(f"running the script on {case}")

@@ -1,0 +1,90 @@
+LO pass-through gain at 65 GHz
+.include $ROOT/cells/mixer.spice
+.param code=0
+
+* supplies
+vcc vcc 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+
+* bench bias currents, 200 uA Norton
+iib_rf 0 ib_rf dc 200u
+rib_rf ib_rf 0 100k
+iib_lo 0 ib_lo dc 200u
+rib_lo ib_lo 0 100k
+xbias ib_rf ib_lo i_lna i_mix i_if i_lo i_dac i_det_main i_det_replica vcc 0 bias
+
+* park the detector bleed sinks near 0.9 V, the detectors are not part of this bench
+rdet_main vcc i_det_main 24k
+rdet_replica vcc i_det_replica 24k
+
+* LO source, -3 dBm available from 100 ohm differential
+vlo_p lo_src_p 0 sin(0 0.3162 65g)
+vlo_n lo_src_n 0 sin(0 -0.3162 65g)
+rlo_p lo_src_p lo_in_p 50
+rlo_n lo_src_n lo_in_n 50
+
+* LO path
+xlo_driver lo_in_p lo_in_n lo_out_p lo_out_n drive_p drive_n tail vcc 0 i_lo lo_driver
+xlo_dac tail code4 code3 code2 code1 code0 vcc vdd_logic 0 i_dac lo_dac
+
+* pass-through load, 100 ohm differential
+rout_p lo_out_p 0 50
+rout_n lo_out_n 0 50
+
+* mixer with its RF input terminated
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+xmixer rf_p rf_n drive_p drive_n quad_p quad_n if_p if_n vcc 0 i_mix mixer
+
+* static code levels through 1k
+vcode4 code4_src 0 {vdd_logic*floor(code/16)}
+vcode3 code3_src 0 {vdd_logic*(floor(code/8)-2*floor(code/16))}
+vcode2 code2_src 0 {vdd_logic*(floor(code/4)-2*floor(code/8))}
+vcode1 code1_src 0 {vdd_logic*(floor(code/2)-2*floor(code/4))}
+vcode0 code0_src 0 {vdd_logic*(code-2*floor(code/2))}
+rcode4 code4_src code4 1k
+rcode3 code3_src code3 1k
+rcode2 code2_src code2 1k
+rcode1 code1_src code1 1k
+rcode0 code0_src code0 1k
+
+.control
+save lo_out_p lo_out_n quad_p quad_n
+let omega = 2*pi*65e9
+
+* run code 0, then code 31
+* The window holds 13 whole LO cycles after the coupling networks have settled.
+alterparam code=0
+reset
+tran 0.2p 1.4n 0 0.4p
+let out = v(lo_out_p) - v(lo_out_n)
+let out_cos = out*cos(omega*time)
+let out_sin = out*sin(omega*time)
+meas tran cos_code0 integ out_cos from=1.2n to=1.4n
+meas tran sin_code0 integ out_sin from=1.2n to=1.4n
+let amp_code0 = sqrt(cos_code0^2 + sin_code0^2)/0.1n
+let gain_code0 = 20*log10(amp_code0/0.3162)
+set gain_code0 = "$&gain_code0"
+
+alterparam code=31
+reset
+tran 0.2p 1.4n 0 0.4p
+let out = v(lo_out_p) - v(lo_out_n)
+let out_cos = out*cos(omega*time)
+let out_sin = out*sin(omega*time)
+meas tran cos_code31 integ out_cos from=1.2n to=1.4n
+meas tran sin_code31 integ out_sin from=1.2n to=1.4n
+let amp_code31 = sqrt(cos_code31^2 + sin_code31^2)/0.1n
+
+* report gain against the 316 mV differential peak of a matched source
+let gain_code0 = $gain_code0
+let gain_code31 = 20*log10(amp_code31/0.3162)
+let gain = gain_code0
+if gain_code31 < gain_code0
+  let gain = gain_code31
+end
+echo "gain_code0_db = $&gain_code0"
+echo "gain_code31_db = $&gain_code31"
+echo "gain_db = $&gain"
+.endc
+.end

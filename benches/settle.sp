@@ -1,0 +1,73 @@
+Detector settling after a 16 to 8 code step
+.include $ROOT/cells/mixer.spice
+
+* The step lands 20 ps after the clock edge at 3 ns, as the SAR's bridges would place it,
+* and the comparator fires on the falling edge at 4 ns.
+.param det_ref=1.6 threshold=0.065 step=3.02n
+
+* supplies
+vcc vcc 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+
+* bench bias currents, 200 uA Norton
+iib_rf 0 ib_rf dc 200u
+rib_rf ib_rf 0 100k
+iib_lo 0 ib_lo dc 200u
+rib_lo ib_lo 0 100k
+xbias ib_rf ib_lo i_lna i_mix i_if i_lo i_dac i_det_main i_det_replica vcc 0 bias
+
+* LO source, -3 dBm available from 100 ohm differential
+vlo_p lo_src_p 0 sin(0 0.3162 65g)
+vlo_n lo_src_n 0 sin(0 -0.3162 65g)
+rlo_p lo_src_p lo_in_p 50
+rlo_n lo_src_n lo_in_n 50
+
+* LO path with its pass-through load
+xlo_driver lo_in_p lo_in_n lo_out_p lo_out_n drive_p drive_n tail vcc 0 i_lo lo_driver
+xlo_dac tail code4 code3 code2 code1 code0 vcc vdd_logic 0 i_dac lo_dac
+rout_p lo_out_p 0 50
+rout_n lo_out_n 0 50
+
+* mixer with its RF input terminated
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+xmixer rf_p rf_n drive_p drive_n quad_p quad_n if_p if_n vcc 0 i_mix mixer
+
+* detector references, 1k each
+vref_p ref_src_p 0 {det_ref + threshold/2}
+vref_n ref_src_n 0 {det_ref - threshold/2}
+rref_p ref_src_p det_ref_p 1k
+rref_n ref_src_n det_ref_n 1k
+
+* detectors, comparator and clock
+xdet_main quad_p quad_n det_main vcc 0 det_ref_n i_det_main peak_detector
+xdet_replica 0 0 det_replica vcc 0 det_ref_p i_det_replica peak_detector
+xcomparator det_main det_replica clkb cmp vdd_logic 0 comparator
+xclock clk_in clk clkb vdd_logic 0 clock_buffer
+vclk clk_src 0 pulse(0 {vdd_logic} 1n 20p 20p 0.98n 2n)
+rclk clk_src clk_in 50
+
+* code 16, then 8, through 1k with 20 ps edges
+vcode4 code4_src 0 pwl(0 {vdd_logic} {step} {vdd_logic} {step+20p} 0)
+vcode3 code3_src 0 pwl(0 0 {step} 0 {step+20p} {vdd_logic})
+rcode4 code4_src code4 1k
+rcode3 code3_src code3 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+
+.control
+save det_main det_replica
+tran 0.4p 8n 0 0.4p
+
+* comparator input gap over one LO cycle, 0.9 ns after the step and at the same clock phase later
+let gap = v(det_main) - v(det_replica)
+meas tran gap_decision avg gap from=3.9n to=3.9154n
+meas tran gap_next avg gap from=5.9n to=5.9154n
+meas tran gap_settled avg gap from=7.9n to=7.9154n
+let residue_mv = 1000*abs(gap_decision - gap_settled)
+let drift_mv = 1000*abs(gap_next - gap_settled)
+echo "residue_mv = $&residue_mv"
+echo "drift_mv = $&drift_mv"
+.endc
+.end

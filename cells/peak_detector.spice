@@ -1,0 +1,34 @@
+* LO peak detector
+
+.subckt peak_detector in_p in_n out vcc gnd base_bias bleed
+
+* input coupling
+* 100 fF against about 10 fF of base keeps 0.9 of the swing
+xcc_p in_p base_p cap_cmim w=8.2u l=8.2u
+xcc_n in_n base_n cap_cmim w=8.2u l=8.2u
+xwc_p base_p gnd cparasitic c=5f
+xwc_n base_n gnd cparasitic c=5f
+
+* base bias
+* 10k sets a 1 ns corner with the coupling capacitor and drops 2 mV of base current
+xrb_p base_bias base_p gnd rppd w=1u l=38.2u
+xrb_n base_bias base_n gnd rppd w=1u l=38.2u
+
+* full-wave emitter followers
+* 1x units, so the 100 uA bleed stays near peak density only in the conduction pulses
+xq_p col base_p out gnd npn13G2 Nx=1
+xq_n col base_n out gnd npn13G2 Nx=1
+
+* collector supply
+* 14k drops 1.4 V at the 100 uA average, so V_CE stays below 1.6 V at ff_cold
+xrc vcc col gnd rppd w=1u l=53.6u
+* 1 pF holds the collector through the conduction pulses
+xcc col gnd cap_cmim w=26u l=26u
+
+* hold node
+* 220 fF plus the comparator's 160 fF gate and the emitters make about 400 fF
+xch out gnd cap_cmim w=12.1u l=12.1u
+xwo out gnd cparasitic c=5f
+* 10 ohm link to the bleed sink, which sits in the bias block
+xrl out bleed gnd rsil w=2u l=2.6u
+.ends peak_detector
