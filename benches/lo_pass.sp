@@ -49,42 +49,20 @@ rcode1 code1_src code1 1k
 rcode0 code0_src code0 1k
 
 .control
-save lo_out_p lo_out_n quad_p quad_n
-let omega = 2*pi*65e9
+save lo_out_p lo_out_n
 
-* run code 0, then code 31
-* The window holds 13 whole LO cycles after the coupling networks have settled.
+* run code 0, then code 31, and record the output of each
+* The gain window holds 13 whole LO cycles after the coupling networks have settled.
 alterparam code=0
 reset
 tran 0.2p 1.4n 0 0.4p
 let out = v(lo_out_p) - v(lo_out_n)
-let out_cos = out*cos(omega*time)
-let out_sin = out*sin(omega*time)
-meas tran cos_code0 integ out_cos from=1.2n to=1.4n
-meas tran sin_code0 integ out_sin from=1.2n to=1.4n
-let amp_code0 = sqrt(cos_code0^2 + sin_code0^2)/0.1n
-let gain_code0 = 20*log10(amp_code0/0.3162)
-set gain_code0 = "$&gain_code0"
+wrdata code0.txt out
 
 alterparam code=31
 reset
 tran 0.2p 1.4n 0 0.4p
 let out = v(lo_out_p) - v(lo_out_n)
-let out_cos = out*cos(omega*time)
-let out_sin = out*sin(omega*time)
-meas tran cos_code31 integ out_cos from=1.2n to=1.4n
-meas tran sin_code31 integ out_sin from=1.2n to=1.4n
-let amp_code31 = sqrt(cos_code31^2 + sin_code31^2)/0.1n
-
-* report gain against the 316 mV differential peak of a matched source
-let gain_code0 = $gain_code0
-let gain_code31 = 20*log10(amp_code31/0.3162)
-let gain = gain_code0
-if gain_code31 < gain_code0
-  let gain = gain_code31
-end
-echo "gain_code0_db = $&gain_code0"
-echo "gain_code31_db = $&gain_code31"
-echo "gain_db = $&gain"
+wrdata code31.txt out
 .endc
 .end

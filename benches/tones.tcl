@@ -4,11 +4,11 @@
 package require cmdline
 
 set options {
-    {data.arg   ""    "two-column file of time and differential IF voltage"}
+    {data.arg   ""    "two-column files of time and differential output voltage"}
     {from.arg   ""    "window start, s"}
     {span.arg   1e-9  "window length, s"}
     {rf.arg     ""    "RF tones, Hz"}
-    {lo.arg     65e9  "LO frequency, Hz"}
+    {lo.arg     65e9  "LO frequency, Hz; 0 reads each tone at its own frequency"}
     {source.arg -50   "available power per tone, dBm"}
     {load.arg   100   "differential IF load, ohm"}
     {lowest.arg gain_min_db "name of the lowest gain over the tones"}
@@ -33,21 +33,27 @@ foreach frequency $opt(rf) {
     if {![string is double -strict $frequency] || $frequency <= 0} {fail "bad RF tone: $frequency"}
 }
 
-# read samples inside the window
-lassign [read_record $opt(data)] times values
+# gain of each tone in each record
+# With more than one record, each figure carries its record's name, and the
+# lowest gain and the ripple are taken over every record.
 set start $opt(from)
 set stop [expr {$opt(from) + $opt(span)}]
-check_window $opt(data) $times $start $stop
-
-# gain of each tone
 set gains {}
-foreach frequency $opt(rf) {
-    set intermediate [expr {abs($frequency - $opt(lo))}]
-    set peak [amplitude $intermediate $times $values $start $stop]
-    if {$peak <= 0} {fail "no IF at [expr {$intermediate / 1e9}] GHz"}
-    set gain [gain_db $peak $opt(load) $opt(source)]
-    lappend gains $gain
-    puts [format "gain_%s_db = %.4f" [expr {round($frequency / 1e9)}] $gain]
+foreach path $opt(data) {
+    lassign [read_record $path] times values
+    check_window $path $times $start $stop
+    set prefix ""
+    if {[llength $opt(data)] > 1} {
+        set prefix "[regsub -all {\W} [file rootname [file tail $path]] _]_"
+    }
+    foreach frequency $opt(rf) {
+        set intermediate [expr {abs($frequency - $opt(lo))}]
+        set peak [amplitude $intermediate $times $values $start $stop]
+        if {$peak <= 0} {fail "no output at [expr {$intermediate / 1e9}] GHz in $path"}
+        set gain [gain_db $peak $opt(load) $opt(source)]
+        lappend gains $gain
+        puts [format "%sgain_%s_db = %.4f" $prefix [expr {round($frequency / 1e9)}] $gain]
+    }
 }
 
 # band figures

@@ -191,3 +191,65 @@ Beta-helper loop ringing
    alone, and by 9 % at tt with the whole channel loading it. 1 pF of
    cap_cmim on each reference node makes that node the dominant pole. The
    ``bias_step`` bench now shows 1.5 % at tt and 4.1 % at ff_cold.
+
+LO path and trim
+----------------
+
+MOS junction areas in the wrong unit
+   The first DAC and comparator gave ``as`` and ``ad`` with a ``u`` suffix,
+   which ngspice reads as square metres. The huge junction capacitance
+   stopped the inverters switching and stalled Newton. Areas are now in
+   ``p``.
+
+Comparator kickback
+   The StrongARM's input gates sat on the hold nodes and kicked them by about
+   100 mV at each clock edge. The two detectors recovered differently, so
+   their gap moved by 20 mV either way. A continuous NMOS preamplifier now
+   sits ahead of a small StrongARM, and its always-on input pair is the
+   160 fF pair of the offset budget.
+
+Comparator hysteresis
+   A NAND SR latch loaded the StrongARM's outputs differently depending on
+   its state, which gave 10 to 25 mV of hysteresis. Equal inverters now drive
+   a NOR latch, and decisions of 1 mV either way come out right at tt, ss_hot
+   and ff_cold.
+
+SAR double steps
+   The SAR's input bridge had separate low and high thresholds (0.5 and
+   0.7 V) and reads unknown while the clock passes between them, so the SAR
+   took two steps on one edge and ended at code 16 with 389 mV. The bridge
+   now has one threshold at 0.6 V.
+
+LO arriving part-way through a search
+   With the LO started 10 ns after reset release, the early decisions were
+   low and the late ones high, so done rose at code 24 with 502 mV at the
+   quad. The restart rule covered only a search with every decision low. The
+   SAR now checks the comparator once more on the final code and starts again
+   if the swing is still above target, so done rises at the 9th clock edge
+   after reset release rather than the 8th.
+
+DAC range
+   The first LSB of 0.1375 mA gave 18.0 mV per code at ff_cold. It is now
+   0.123 mA with I_min raised from 9 to 10 units (1.84 mA), so one code is
+   16.2 mV on average at ff_cold. I_max/I_min is 3.08, under the plan's 3.3,
+   but code 0 at ff_cold (178 mV) and code 31 at ss_hot (425 mV) meet the
+   range rule.
+
+V_CE of LO path sinks
+   The lo_driver's input centre-tap sink and its drive-pair bias sink, fed
+   from vcc-referred nodes, reached 1.73 and 2.02 V at ff_cold. 11 kohm and
+   5.5 kohm collector resistors take the excess. DAC sinks that are switched
+   off floated below 0.6 V, and 100 kohm bleeds hold them up.
+
+Detector efficiency
+   The detector's rise is 0.42 of the single-ended peak, not the 0.7 of the
+   plan, so 300 mV at the quad gives 62 to 63 mV over the corners. The
+   threshold det_ref_p - det_ref_n is therefore 65 mV, with det_ref at 1.6 V
+   for headroom.
+
+Hold-node residue
+   The residue 0.9 ns after a 16 to 8 code step is 0.66 to 0.90 mV at tt,
+   ss_hot and ss_cold against 0.5 mV, and 0.23 mV at ff_cold. A further 0.3
+   to 0.4 mV of drift between 2 and 4 ns after the step points to a slow
+   tail, either the detector collector node's 14 ns time constant or the
+   quad bias coupling. This row is open.

@@ -35,8 +35,9 @@ the open list in ``signoff/pending``.
      - moderate
      - The hold node counts the gate, about 400 fF in all, with a 100 uA
        bleed (0.25 V/ns, 125 ps time constant at 85 C).
-     - ``trim`` prints ``residue_mv`` 0.9 ns after a 16 to 8 step, held below
-       0.5 mV at ss_hot by the project row ``trim_residue``.
+     - ``settle`` holds the code at 16, steps it to 8 and prints
+       ``residue_mv`` 0.9 ns later, held below 0.5 mV at ss_hot by the project
+       row ``trim_residue``, which is open.
    * - 3
      - The mixer stack summed to 2.90 V with a 0.45 V tail. With
        ground-referred biases the quad took the slack, 1.91 V at ff_cold,
@@ -57,8 +58,12 @@ the open list in ``signoff/pending``.
      - serious
      - Code 31 with every decision low is a failed trim. done stays low and
        the search starts again.
-     - ``rtl/sar.sv`` holds the rule. ``trim_late_lo`` starts the LO 10 ns
-       after reset release. The SAR logic bench is *not built yet*.
+     - ``rtl/sar.sv`` holds the rule, and checks the final code once more, so
+       that an LO arriving part-way through a search also starts it again
+       (done then rises at the 9th clock edge). ``trim_late_lo`` starts the
+       LO 10 ns after reset release and is held to the swing window by the
+       project row ``late_lo_swing``. The SAR logic bench around the model is
+       *not built yet*.
    * - 5
      - The DAC range bounded only the top. With an 18 mV step and
        I_max/I_min of 2, code 0 gave 558 mV at ff_cold, so every seed ended at
@@ -66,8 +71,10 @@ the open list in ``signoff/pending``.
      - serious
      - Code 0 gives at most 240 mV at ff_cold, code 31 at least 400 mV at
        ss_hot, and one code at most 18 mV at ff_cold.
-     - ``lo_codes`` prints the swing at codes 0, 16 and 31 at ss_hot and
-       ff_cold.
+     - ``lo_codes`` prints the swing at codes 0, 16 and 31. The project rows
+       ``dac_code0_swing`` (ff_cold) and ``dac_code31_swing`` (ss_hot) hold
+       the range. The full sweep of 32 codes is ``make lo-sweep``, recorded
+       in ``doc/lo_sweep.rst``.
    * - 6
      - The IF low-pass rolls off in the same direction as the RF path, 1.45 dB
        across the band at tt and 1.8 dB at ss_hot, which the ladders' tilt did

@@ -113,3 +113,38 @@ def test_lowest_under_another_name(tmp_path):
     found = figures(run(tmp_path / "wave.txt", 2e-9, "-lowest", "gain_min_schematic_db").stdout)
     assert "gain_min_db" not in found
     assert found["gain_min_schematic_db"] == pytest.approx(19.0, abs=0.02)
+
+
+def write_carrier(path, peak, frequency=65e9, start=1.2e-9, span=0.2e-9, step=0.2e-12):
+    """One tone read at its own frequency, as the LO pass-through gives it."""
+    lines, time = [], 0.0
+    while time <= start + span + 1e-13:
+        lines.append(f"{time:.15e} {peak * math.sin(2 * math.pi * frequency * time + 0.4):.15e}")
+        time += step
+    path.write_text("\n".join(lines) + "\n")
+
+
+def carrier_run(paths):
+    return subprocess.run(["tclsh", str(SCRIPT), "-data", " ".join(map(str, paths)), "-from", "1.2e-9", "-span", "0.2e-9",
+                           "-rf", "65e9", "-lo", "0", "-source", "-3", "-lowest", "gain_db"], capture_output=True, text=True)
+
+
+def test_pass_through_worst_of_two_records(tmp_path):
+    print("LO pass-through, 6 dB and 4 dB, in both orders")
+    # -3 dBm available is 316 mV differential peak from a matched source
+    write_carrier(tmp_path / "code0.txt", 0.3162 * 10 ** (6 / 20))
+    write_carrier(tmp_path / "code31.txt", 0.3162 * 10 ** (4 / 20))
+    for paths in ([tmp_path / "code0.txt", tmp_path / "code31.txt"], [tmp_path / "code31.txt", tmp_path / "code0.txt"]):
+        done = carrier_run(paths)
+        assert done.returncode == 0, done.stderr
+        found = figures(done.stdout)
+        assert found["code0_gain_65_db"] == pytest.approx(6.0, abs=0.02)
+        assert found["code31_gain_65_db"] == pytest.approx(4.0, abs=0.02)
+        assert found["gain_db"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_pass_through_missing_record_fails(tmp_path):
+    print("second record missing")
+    write_carrier(tmp_path / "code0.txt", 0.5)
+    done = carrier_run([tmp_path / "code0.txt", tmp_path / "code31.txt"])
+    assert done.returncode != 0 and "cannot read" in done.stderr
