@@ -6,7 +6,7 @@ CONFIG := signoff/downconverter.toml
 CORNER ?= tt
 WORK ?= build/work/make
 
-.PHONY: all rtl sar-reset networks channel bench op-tables lo-sweep test pytest signoff clean
+.PHONY: all rtl sar-reset networks channel bench op-tables lo-sweep plots test pytest signoff clean
 
 all: rtl
 
@@ -46,6 +46,10 @@ op-tables: rtl
 lo-sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) lo_sweep --corner ss_hot,ff_cold --out build/work/sweep -j 2 || echo "a row missed; the table shows where"
 	tclsh scripts/lo_sweep_table.tcl build/work/sweep/spec/lo_sweep doc/lo_sweep.rst
+
+# datasheet plots, from a finished sign-off run and make lo-sweep
+plots:
+	$(PYTHON) scripts/plots.py
 
 # tests and sign-off
 test: pytest signoff

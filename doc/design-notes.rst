@@ -223,10 +223,13 @@ SAR double steps
 LO arriving part-way through a search
    With the LO started 10 ns after reset release, the early decisions were
    low and the late ones high, so done rose at code 24 with 502 mV at the
-   quad. The restart rule covered only a search with every decision low. The
-   SAR now checks the comparator once more on the final code and starts again
-   if the swing is still above target, so done rises at the 9th clock edge
-   after reset release rather than the 8th.
+   quad. The restart rule covered only a search with every decision low. A
+   first fix checked the comparator once more on the final code, but the
+   final code sits within one LSB of the threshold, so at ss_hot one seed
+   read high there, restarted every time and never raised done. The check is
+   now made two codes below the result, which the search already found low,
+   so only a swing that grew since (an LO that arrived late) trips it. done
+   rises at the 9th clock edge after reset release rather than the 8th.
 
 DAC range
    The first LSB of 0.1375 mA gave 18.0 mV per code at ff_cold. It is now

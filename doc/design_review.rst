@@ -58,9 +58,9 @@ the open list in ``signoff/pending``.
      - serious
      - Code 31 with every decision low is a failed trim. done stays low and
        the search starts again.
-     - ``rtl/sar.sv`` holds the rule, and checks the final code once more, so
-       that an LO arriving part-way through a search also starts it again
-       (done then rises at the 9th clock edge). ``trim_late_lo`` starts the
+     - ``rtl/sar.sv`` holds the rule, and checks the comparator two codes
+       below the result, so that an LO arriving part-way through a search
+       also starts it again (done then rises at the 9th clock edge). ``trim_late_lo`` starts the
        LO 10 ns after reset release and is held to the swing window by the
        project row ``late_lo_swing``. The SAR logic bench around the model is
        *not built yet*.

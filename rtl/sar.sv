@@ -13,6 +13,7 @@ module sar (
     logic       active;
     logic       verify;
     logic [4:0] trial;
+    logic [4:0] found;
     logic       any_high;
 
     // synchronise reset release
@@ -20,16 +21,18 @@ module sar (
         if (!rst_n) sync <= 2'b00;
         else        sync <= {sync[0], 1'b1};
 
-    // search, one decision per clock, then one check of the final code
+    // search, one decision per clock, then one check two codes below the result
     // A high comparator means the swing is above target, so the trial bit is cleared.
-    // Five low decisions leave code 31, which means no LO reached the detector, and
-    // a high check means the LO arrived part-way through the search. Either way done
-    // stays low and the search starts again from the MSB.
+    // Five low decisions leave code 31, which means no LO reached the detector. A high
+    // check two codes below the result means the LO arrived part-way through the
+    // search: the result was tested low already, so only a swing that grew since can
+    // trip two codes lower. Either way done stays low and the search starts again.
     always_ff @(posedge clk or negedge sync[1])
         if (!sync[1]) begin
             active   <= 1'b0;
             verify   <= 1'b0;
             trial    <= 5'b00000;
+            found    <= 5'b00000;
             code     <= 5'b00000;
             any_high <= 1'b0;
             done     <= 1'b0;
@@ -41,6 +44,7 @@ module sar (
                 code     <= 5'b10000;
                 any_high <= 1'b0;
             end else begin
+                code <= found;
                 done <= 1'b1;
             end
         end else if (!active) begin
@@ -52,10 +56,11 @@ module sar (
             end
         end else if (trial == 5'b00001) begin
             if (any_high || cmp) begin
-                code[0] <= !cmp;
-                active  <= 1'b0;
-                verify  <= 1'b1;
-                trial   <= 5'b00000;
+                found  <= {code[4:1], !cmp};
+                code   <= ({code[4:1], !cmp} > 5'd2) ? {code[4:1], !cmp} - 5'd2 : 5'd0;
+                active <= 1'b0;
+                verify <= 1'b1;
+                trial  <= 5'b00000;
             end else begin
                 trial    <= 5'b10000;
                 code     <= 5'b10000;
