@@ -31,10 +31,12 @@ machine.
        time of the single-threaded ngspice run beside six others
    * - whole CI
      - every bench, every corner, 3 faults
-     - CI_TIME
-     - CI_HOW
+     - 25.0 min wall, 159 CPU min
+     - ``.ci/run`` of commit 0300f8c in a fresh clone with an empty HOME,
+       timed by the shell's ``time``
 
 The trim run simulates about 3.6 ns per CPU minute, as planned. The channel
 run, with the LNA and the IF chain added, simulates about 2.3 ns per minute.
 CI runs 16 trim samples, 4 channel runs and one late-LO trim of 36 ns, which
-together take about 190 CPU minutes.
+together take most of the 159 CPU minutes. CI stays within the 30 minutes
+that the plan aims at, at 25 minutes on 8 cores.

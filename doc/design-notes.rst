@@ -256,3 +256,26 @@ Hold-node residue
    to 0.4 mV of drift between 2 and 4 ns after the step points to a slow
    tail, either the detector collector node's 14 ns time constant or the
    quad bias coupling. This row is open.
+
+Whole channel
+-------------
+
+Gain ripple at ff_cold
+   The first sign-off run gives 4.4 dB of ripple at ff_cold, where the
+   75 GHz tone comes out 4 dB above the sum of the LNA and mixer block
+   figures (36.0 dB against about 31.8 dB) while the other tones agree. The
+   other corners give 1.2 to 2.4 dB. The cause is not found yet, and the row
+   is open.
+
+Detector gap under mismatch
+   Without mismatch the idle gap between the two detectors beyond the
+   threshold is -0.09 mV at tt. One of the four mismatch seeds gives -5.1 mV
+   at tt and -6.2 mV at ss_hot, beyond the 5 mV the plan allows for the
+   common-mode gap. The swing of that seed still ends inside the window
+   (257 mV at tt). The row is open until the detector pair and the bleed
+   sinks are matched better.
+
+DAC step at ff_cold
+   ``make lo-sweep`` gives a largest step of 18.2 mV between neighbouring
+   codes at ff_cold against the plan's 18 mV. The three CI codes (0, 16, 31)
+   don't show it.

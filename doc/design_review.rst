@@ -28,6 +28,8 @@ the open list in ``signoff/pending``.
      - ``trim`` at every corner with four seeds (row ``lo_swing``). The bench
        also prints ``cm_gap_mv``, the comparator inputs' common-mode gap at
        the trip point, held to 5 mV by the project row ``trim_cm_gap``.
+       Without mismatch the gap is -0.09 mV. One mismatch seed gives
+       -6.2 mV at ss_hot, and the row is open.
    * - 2
      - The comparator's input gates load the hold nodes. With 200 fF and a
        50 uA bleed, about 2.4 to 3 mV remained at the decision after a 16 to 8
@@ -74,7 +76,8 @@ the open list in ``signoff/pending``.
      - ``lo_codes`` prints the swing at codes 0, 16 and 31. The project rows
        ``dac_code0_swing`` (ff_cold) and ``dac_code31_swing`` (ss_hot) hold
        the range. The full sweep of 32 codes is ``make lo-sweep``, recorded
-       in ``doc/lo_sweep.rst``.
+       in ``doc/lo_sweep.rst``. Its largest step at ff_cold is 18.2 mV, over
+       the 18 mV rule, and is open.
    * - 6
      - The IF low-pass rolls off in the same direction as the RF path, 1.45 dB
        across the band at tt and 1.8 dB at ss_hot, which the ladders' tilt did

@@ -41,7 +41,7 @@ def gain_plot(runs, output):
     axes.set_ylabel("Conversion gain (dB)")
     axes.set_title("Whole channel, trimmed, -50 dBm per tone (schematic)", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, ncol=4, loc="lower center")
     figure.tight_layout()
     figure.savefig(output, metadata={"Description": NOTE})
     print(f"wrote {output}")

@@ -25,7 +25,36 @@ which writes `cells/lna_networks.spice`.
 
 ## Results
 
-RESULTS
+Every figure below comes from the CI run (`.ci/run`, that is `make test`) of
+commit 0300f8c in a fresh clone, on the schematic: transistor-level SPICE with estimated wire
+loads, at the corners tt, ss_hot, ss_cold and ff_cold, with four fixed
+mismatch seeds a corner for the trim. None is from a model or an extracted
+layout yet. The full table, with the project's own rows, is in
+`doc/datasheet.rst`.
+
+| Figure | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Conversion gain at 82 GHz, whole channel with the SAR acting | at least 14 dB | 25.4 dB | 18.4 dB (ss_hot) | met |
+| Lowest conversion gain 75 to 90 GHz, with the extracted mixer core | at least 14 dB | 25.4 dB on the schematic | 18.3 dB on the schematic (ss_hot, 78 GHz) | open: the core is not drawn yet |
+| Gain ripple 75 to 90 GHz | at most 4 dB | 2.4 dB | 4.4 dB (ff_cold) | open |
+| Differential S11, 75 to 90 GHz | at most -8 dB | -13.4 dB | -12.0 dB (ss_hot) | met |
+| LNA noise figure, 75 to 90 GHz | at most 8.5 dB | 4.6 dB | 6.4 dB (ss_hot) | met |
+| LO swing at the quad after trim, four seeds a corner | 240 to 360 mV | 257 to 317 mV | 257 to 324 mV over all | met |
+| Clocks from reset release to the final code | at most 12 | 9 | 9 | met |
+| LO pass-through gain at 65 GHz | at least 3 dB | 6.1 dB | 4.1 dB (ss_hot) | met |
+| Power, both rails, after trim | at most 290 mW | 221 mW | | met |
+| Input 1 dB compression at 82 GHz (stretch) | at least -35 dBm | -27.6 dBm | | met |
+| LNA noise figure at tt (stretch) | at most 7 dB | 4.6 dB | | met |
+| LNA stability factor, 1 to 200 GHz | at least 1 | 1.32 | 1.28 (ff_cold) | met |
+| Model against transistors at 82 GHz | at most 1 dB | | | open: no model yet |
+
+The run ended in `SIGNOFF OPEN`: every check that failed is on the open
+list. It took 25 minutes on 8 cores (159 CPU minutes).
+
+Open items, each with its reason and best figure, are listed in
+`signoff/pending`, which CI prints. The SAR's OpenROAD flow, its bench around
+the model, the real-number model and the drawn Gilbert core are not built
+yet.
 
 ## Using it
 
