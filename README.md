@@ -72,7 +72,10 @@ failed is on the open list, `signoff/pending`, which CI prints.
 | `make test` | runs the tests of the synthesis and the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 
 `make bench BENCH=lna_ac CORNER=ss_hot` runs one bench at one corner, and
-`make networks` regenerates the ladder networks. `.ci/run` installs what a
+`make networks` regenerates the ladder networks. `make op-tables` and
+`make lo-sweep` rewrite the operating-point tables and the DAC sweep in
+`doc/`, and `make plots` (which needs matplotlib) redraws the datasheet's
+plots. `.ci/run` installs what a
 fresh machine lacks and calls `make test`.
 
 ## Source tree
