@@ -27,6 +27,13 @@ module sar (
     // check two codes below the result means the LO arrived part-way through the
     // search: the result was tested low already, so only a swing that grew since can
     // trip two codes lower. Either way done stays low and the search starts again.
+    logic restart;
+    always_comb
+        if (verify)                    restart = cmp;
+        else if (!active)              restart = !done;
+        else if (trial == 5'b00001)    restart = !(any_high || cmp);
+        else                           restart = 1'b0;
+
     always_ff @(posedge clk or negedge sync[1])
         if (!sync[1]) begin
             active   <= 1'b0;
@@ -36,36 +43,24 @@ module sar (
             code     <= 5'b00000;
             any_high <= 1'b0;
             done     <= 1'b0;
+        end else if (restart) begin
+            active   <= 1'b1;
+            verify   <= 1'b0;
+            trial    <= 5'b10000;
+            code     <= 5'b10000;
+            any_high <= 1'b0;
         end else if (verify) begin
             verify <= 1'b0;
-            if (cmp) begin
-                active   <= 1'b1;
-                trial    <= 5'b10000;
-                code     <= 5'b10000;
-                any_high <= 1'b0;
-            end else begin
-                code <= found;
-                done <= 1'b1;
-            end
+            code   <= found;
+            done   <= 1'b1;
         end else if (!active) begin
-            if (!done) begin
-                active   <= 1'b1;
-                trial    <= 5'b10000;
-                code     <= 5'b10000;
-                any_high <= 1'b0;
-            end
+            // hold the trimmed code
         end else if (trial == 5'b00001) begin
-            if (any_high || cmp) begin
-                found  <= {code[4:1], !cmp};
-                code   <= ({code[4:1], !cmp} > 5'd2) ? {code[4:1], !cmp} - 5'd2 : 5'd0;
-                active <= 1'b0;
-                verify <= 1'b1;
-                trial  <= 5'b00000;
-            end else begin
-                trial    <= 5'b10000;
-                code     <= 5'b10000;
-                any_high <= 1'b0;
-            end
+            found  <= {code[4:1], !cmp};
+            code   <= ({code[4:1], !cmp} > 5'd2) ? {code[4:1], !cmp} - 5'd2 : 5'd0;
+            active <= 1'b0;
+            verify <= 1'b1;
+            trial  <= 5'b00000;
         end else begin
             code     <= (cmp ? code & ~trial : code) | (trial >> 1);
             trial    <= trial >> 1;
