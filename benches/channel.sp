@@ -2,6 +2,7 @@ dhawband-downconverter whole channel with the SAR acting
 
 .include ../cells/mixer.spice
 .include ../cells/downconverter.spice
+.include sources.inc
 .include sar_cosim.inc
 
 * defaults for a run by hand
@@ -11,11 +12,6 @@ dhawband-downconverter whole channel with the SAR acting
 * -50 dBm available per tone from 100 ohm differential is 2.83 mV open-circuit peak, half on each side.
 * -3 dBm of LO is 632 mV open-circuit peak.
 .param tone=1.4142m lo_half=0.3162
-.param det_ref=1.6 threshold=0.065
-
-* supplies
-vcc vcc 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
 
 * RF tones, 100 ohm differential
 vrf_p1 rf_p1 0 sin(0 {tone} 75g)
@@ -39,26 +35,11 @@ rlo_n lo_n_source lo_in_n 50
 
 * loads
 rif if_p if_n 100
-* The next channel's LO input is AC-coupled and matched to 50 ohm a side.
-rlo_out_p lo_out_p 0 50
-rlo_out_n lo_out_n 0 50
-
-* bias currents
-iib_rf 0 ib_rf 200u
-rib_rf ib_rf 0 100k
-iib_lo 0 ib_lo 200u
-rib_lo ib_lo 0 100k
-
-* detector references
-vref_p ref_p_source 0 {det_ref + threshold/2}
-rref_p ref_p_source det_ref_p 1k
-vref_n ref_n_source 0 {det_ref - threshold/2}
-rref_n ref_n_source det_ref_n 1k
 
 * clock and reset
 vclk clk_source 0 pulse(0 {vdd_logic} 1n 20p 20p 0.98n 2n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 2n 0 2.02n {vdd_logic})
+vrst rst_source 0 pwl(0 0 0.5n 0 0.52n {vdd_logic})
 rrst rst_source rst_n 50
 
 * channel and SAR
@@ -68,30 +49,30 @@ xsar clk_logic rst_n cmp code4 code3 code2 code1 code0 done vdd_logic 0 sar_cosi
 
 .control
 save v(if_p) v(if_n) v(vcc) v(vdd_logic) vcc#branch vlogic#branch v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xdut.quad_p) v(xdut.quad_n)
-tran 0.4p 26n 0 0.4p
+tran 0.4p 19.5n 0 0.4p
 
-* trim result at the 12th clock
-meas tran code4_v find v(code4) at=25n
-meas tran code3_v find v(code3) at=25n
-meas tran code2_v find v(code2) at=25n
-meas tran code1_v find v(code1) at=25n
-meas tran code0_v find v(code0) at=25n
-meas tran done_v find v(done) at=25n
-meas tran logic_v find v(vdd_logic) at=25n
+* trim result, 0.75 clock after done
+meas tran code4_v find v(code4) at=18.5n
+meas tran code3_v find v(code3) at=18.5n
+meas tran code2_v find v(code2) at=18.5n
+meas tran code1_v find v(code1) at=18.5n
+meas tran code0_v find v(code0) at=18.5n
+meas tran done_v find v(done) at=18.5n
+meas tran logic_v find v(vdd_logic) at=18.5n
 let trim_code = floor((16*code4_v + 8*code3_v + 4*code2_v + 2*code1_v + code0_v)/logic_v + 0.5)
 let trim_done = floor(done_v/logic_v + 0.5)
 print trim_code trim_done
 
 * LO swing at the quad over the clock before the gain window
 let quad_diff = v(xdut.quad_p) - v(xdut.quad_n)
-meas tran quad_max max quad_diff from=24n to=25n
-meas tran quad_min min quad_diff from=24n to=25n
+meas tran quad_max max quad_diff from=17.5n to=18.5n
+meas tran quad_min min quad_diff from=17.5n to=18.5n
 let swing_mv = 1000*(quad_max - quad_min)/2
 print swing_mv
 
 * power after trim
 let supply_power = -(v(vcc)*vcc#branch + v(vdd_logic)*vlogic#branch)
-meas tran power_w avg supply_power from=25n to=26n
+meas tran power_w avg supply_power from=18.5n to=19.5n
 let power_mw = 1000*power_w
 print power_mw
 

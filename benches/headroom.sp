@@ -2,14 +2,10 @@ dhawband-downconverter HBT operating points
 
 .include ../cells/mixer.spice
 .include ../cells/downconverter.spice
+.include sources.inc
 
 * defaults for a run by hand
 .param vdd=3.3 vdd_logic=1.2
-.param det_ref=1.6 threshold=0.065
-
-* supplies
-vcc vcc 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
 
 * terminations
 rrf_p rf_p 0 50
@@ -17,21 +13,6 @@ rrf_n rf_n 0 50
 rlo_p lo_in_p 0 50
 rlo_n lo_in_n 0 50
 rif if_p if_n 100
-* The next channel's LO input is AC-coupled and matched to 50 ohm a side.
-rlo_out_p lo_out_p 0 50
-rlo_out_n lo_out_n 0 50
-
-* bias currents
-iib_rf 0 ib_rf 200u
-rib_rf ib_rf 0 100k
-iib_lo 0 ib_lo 200u
-rib_lo ib_lo 0 100k
-
-* detector references
-vref_p ref_p_source 0 {det_ref + threshold/2}
-rref_p ref_p_source det_ref_p 1k
-vref_n ref_n_source 0 {det_ref - threshold/2}
-rref_n ref_n_source det_ref_n 1k
 
 * clock low, code 31
 * Full-scale code gives the LO drive pair its largest current and least V_CE.

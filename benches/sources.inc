@@ -1,0 +1,24 @@
+* Bench sources and LO-out loads
+
+.param det_ref=1.6 threshold=0.065
+
+* supplies
+vcc vcc 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+
+* bias currents, 200 uA Norton
+iib_rf 0 ib_rf dc 200u
+rib_rf ib_rf 0 100k
+iib_lo 0 ib_lo dc 200u
+rib_lo ib_lo 0 100k
+
+* detector references, 1k each
+* The threshold is the main detector's rise at 300 mV differential peak plus half an LSB.
+vref_p ref_p_source 0 {det_ref + threshold/2}
+rref_p ref_p_source det_ref_p 1k
+vref_n ref_n_source 0 {det_ref - threshold/2}
+rref_n ref_n_source det_ref_n 1k
+
+* next channel's LO input, AC-coupled and matched to 50 ohm a side
+rlo_out_p lo_out_p 0 50
+rlo_out_n lo_out_n 0 50
