@@ -2,13 +2,14 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/downconverter.toml
 CORNER ?= tt
 WORK ?= build/work/make
 
-.PHONY: all rtl sar-reset networks channel bench op-tables lo-sweep plots test pytest signoff clean
+.PHONY: all rtl sar-reset networks layout layout-png channel bench op-tables lo-sweep plots test pytest signoff clean
 
-all: rtl
+all: rtl layout
 
 # logic
 rtl: build/rtl/sar.vvp
@@ -29,12 +30,19 @@ build/rtl/sar_reset.vvp: tb/sar_reset_tb.sv rtl/sar.sv
 networks:
 	$(PYTHON) synth/ladder.py --out cells/lna_networks.spice
 
+# Gilbert core layout from the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/gilbert_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
 # whole channel at one corner
-channel: rtl
+channel: rtl layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --out $(WORK)
 
 # any bench at one corner: make bench BENCH=lna_ac CORNER=ss_hot
-bench: rtl
+bench: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(WORK)
 
 # operating-point tables at the headroom corners
@@ -57,7 +65,7 @@ test: pytest signoff
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	for config in signoff/*.toml; do \

@@ -55,9 +55,9 @@ let i_bias_ma = 1000*i(vamm_bias)
 print i_total_ma i_mixer_ma i_if_amp_ma i_if_driver_ma i_bias_ma
 
 * terminal voltages of every HBT
-let vce_mix_gm_p = v(xmix.xcore.gm_coll_p) - v(xmix.xcore.gm_emit_p)
+let vce_mix_gm_p = v(xmix.xcore.gm_coll_p) - v(xmix.xcore.gm_emit_p1)
 let vbc_mix_gm_p = v(xmix.xcore.gm_base_p) - v(xmix.xcore.gm_coll_p)
-let vce_mix_gm_n = v(xmix.xcore.gm_coll_n) - v(xmix.xcore.gm_emit_n)
+let vce_mix_gm_n = v(xmix.xcore.gm_coll_n) - v(xmix.xcore.gm_emit_n1)
 let vbc_mix_gm_n = v(xmix.xcore.gm_base_n) - v(xmix.xcore.gm_coll_n)
 let vce_mix_quad1 = v(mix_if_p) - v(xmix.xcore.gm_coll_p)
 let vbc_mix_quad1 = v(quad_p) - v(mix_if_p)

@@ -22,8 +22,9 @@ xcquad quad_bias vcc cap_cmim w=36u l=36u
 xcgm gm_bias vcc cap_cmim w=36u l=36u
 
 * IF low-pass
-* 12 fF across the pair with the loads and quad collectors gives a pole near 35 GHz
-xcif if_p if_n cap_cmim w=2.83u l=2.83u
+* The pole near 35 GHz comes from the 125 ohm loads, the quad collectors and the drawn core's own
+* IF wiring (about 4 fF across the pair when extracted), which leaves the kit's smallest capacitor.
+xcif if_p if_n cap_cmim w=1.14u l=1.14u
 
 * wire loads
 * short runs to the IF amplifier and to the detector taps
