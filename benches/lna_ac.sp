@@ -28,10 +28,12 @@ vport2_n src2_n 0 dc 0 ac 0 180
 rport2_p src2_p out_p 50
 rport2_n src2_n out_n 50
 
-* LNA into the mixer, with ammeters at the mixer input
+* LNA into the mixer and its input wires, with ammeters at the mixer input
 xlna rf_p rf_n out_p out_n vcc 0 i_lna lna
 vmix_p out_p mix_rf_p 0
 vmix_n out_n mix_rf_n 0
+xw_mix_p mix_rf_p 0 cparasitic c=8f
+xw_mix_n mix_rf_n 0 cparasitic c=8f
 xmix mix_rf_p mix_rf_n lo_p lo_n quad_p quad_n if_p if_n vcc 0 i_mix mixer
 
 * lo port at rest, 50 ohm a side
@@ -46,7 +48,8 @@ ac lin 31 75g 90g
 let s11 = (v(rf_p) - v(rf_n)) * 2 - 1
 let s11_db = db(s11)
 let s11_max_db = vecmax(s11_db)
-let p_mix = 0.5 * real((v(out_p) - v(out_n)) * conj(i(vmix_p)))
+* Power into both sides, because the drawn core's two bases differ.
+let p_mix = 0.5 * real(v(out_p) * conj(i(vmix_p)) + v(out_n) * conj(i(vmix_n)))
 let gain_db = 10 * log10(p_mix / (1 / (8 * 100)))
 let gain_75_db = gain_db[0]
 let gain_82_db = gain_db[14]

@@ -421,14 +421,20 @@ def synthesize(raw):
 # stage 2's side and its first reflection zero is mirrored, which puts about 430 ohm on
 # stage 1's collector with only its own shunt L there. Stage 2 (Nx=4, 5.75 mA) has an
 # input of 31 ohm with 43 fF, taken in parallel form at the band centre (97.6 ohm with
-# 29.1 fF). The output network mirrors its second zero, which keeps stage 2's collector
-# node at a loaded Q near 1.6 and every L under 600 pH.
+# 29.1 fF).
 # Both tilted bands sit below the 75 to 90 GHz band centre, because the slow corner's
 # larger capacitances pull the response down by about 5 % and the fast one pushes it up
 # by as much. With centred bands the LNA gain plus the mixer and IF chain's own slope
 # varied by 4 to 5 dB across the band at ff_cold.
-# The mixer's base (25 ohm and 20.2 fF) has a higher Q than the output network's last
-# series C, so that C becomes a series L that is exact at the band centre.
+# The output network ends in the extracted mixer core with the channel's 8 fF of wiring
+# to it, 5.56 ohm with 40.8 fF a side at 82 GHz and tt, which is within 4 % of the mean
+# of ss_hot and ff_cold. The drawn core's pin and base capacitance and that wiring take
+# the schematic core's 25 ohm with 20.2 fF down to this. Mirroring the first two zero pairs puts about 40 ohm on
+# stage 2's collector with every L under 200 pH. The band reaches down to 50 GHz, which
+# flattened the channel at ff_cold.
+# This load's Q of 8.6 is more than the tilted band allows by Bode-Fano, and more than
+# that of the last series C, which becomes a series L that is exact at the band centre.
+# The built ladder therefore follows the target only near the band centre.
 LNA_NETWORKS = [
     {
         "name": "lna_input",
@@ -462,11 +468,11 @@ LNA_NETWORKS = [
         "ripple_db": 0.1,
         "tilt_db_per_octave": 6.0,
         "mapping": "bandpass",
-        "band_hz": [58e9, 97e9],
+        "band_hz": [50e9, 100e9],
         "topology": ["shunt_C", "shunt_L", "series_C", "series_L", "shunt_L", "series_C"],
-        "mirrored_zeros": [1],
+        "mirrored_zeros": [0, 1],
         "source": {"c_parallel": 14.7e-15},
-        "load": {"r": 25.0, "c_series": 20.2e-15},
+        "load": {"r": 5.56, "c_series": 40.8e-15},
         "pins": ["in", "out"],
     },
 ]
