@@ -7,7 +7,7 @@ CONFIG := signoff/downconverter.toml
 CORNER ?= tt
 WORK ?= build/work/make
 
-.PHONY: all rtl sar-reset networks layout layout-png channel bench op-tables lo-sweep plots test pytest signoff clean
+.PHONY: all rtl sar-reset networks layout layout-png channel bench op-tables lo-sweep crossings plots test pytest signoff clean
 
 all: rtl layout
 
@@ -54,6 +54,21 @@ op-tables: rtl
 lo-sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) lo_sweep --corner ss_hot,ff_cold --out build/work/sweep -j 2 || echo "a row missed; the table shows where"
 	tclsh scripts/lo_sweep_table.tcl build/work/sweep/spec/lo_sweep doc/lo_sweep.rst
+
+# short benches at the crossed corners, and the channel where their sum comes near a limit
+CROSSINGS := corners/crossings.toml
+CROSSINGS_OUT := build/work/crossings
+CROSSINGS_BENCHES := lna_ac lna_noise lna_cm lo_codes lo_pass mixer_if mixer_op settle headroom bias_step
+CROSSINGS_CORNERS := tt,ss_cold,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+
+crossings: rtl layout
+	rm -rf $(CROSSINGS_OUT)/blocks $(CROSSINGS_OUT)/channel
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --out $(CROSSINGS_OUT)/blocks -j 3 || echo "a row missed; the table shows where"
+	tclsh scripts/crossings_table.tcl -runs $(CROSSINGS_OUT)/blocks/spec -out doc/crossings.rst -wanted $(CROSSINGS_OUT)/channel_corners.txt || echo "a figure is missing; the table shows where"
+	corners=$$(cat $(CROSSINGS_OUT)/channel_corners.txt); \
+	if [ -n "$$corners" ]; then $(SIGNOFF) sim $(CROSSINGS) channel --corner $$corners --out $(CROSSINGS_OUT)/channel -j 3 || echo "the channel missed a row; the table shows where"; fi
+	runs=$(CROSSINGS_OUT)/blocks/spec; [ -d $(CROSSINGS_OUT)/channel/spec ] && runs="$$runs $(CROSSINGS_OUT)/channel/spec"; \
+	tclsh scripts/crossings_table.tcl -runs "$$runs" -out doc/crossings.rst -notes corners/crossings_notes.rst
 
 # datasheet plots, from a finished sign-off run and make lo-sweep
 plots:

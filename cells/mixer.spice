@@ -9,10 +9,12 @@ xcore rf_p rf_n lo_p lo_n quad_p quad_n if_p if_n vcc gnd i_mix gm_bias quad_bia
 * Nx=2 with 250 ohm sinks twice the reference current so the stage base currents shift the taps little
 xbias bias_coll i_mix bias_emit gnd npn13G2 Nx=2
 xrbias_emit bias_emit gnd gnd rppd w=2u l=1.67u
-* 1.35k sets quad_bias about 0.5 V below vcc
-xrquad vcc quad_bias gnd rppd w=1u l=4.9u
-* 2k more puts gm_bias where the tail keeps 0.6 V at ss_cold
-xrgm quad_bias gm_bias gnd rppd w=1u l=7.54u
+* 1.05k sets quad_bias about 0.4 V below vcc
+xrquad vcc quad_bias gnd rppd w=1u l=3.68u
+* 2.3k more puts gm_bias where the tail keeps 0.6 V at ss_cold. The gap between the
+* taps follows the sheet resistance, so it is sized for bcs resistors with slow
+* devices at -20 C, where the transconductor has the least V_CE.
+xrgm quad_bias gm_bias gnd rppd w=1u l=8.76u
 * 2.5k keeps the sink V_CE near 0.9 V
 xrsplit gm_bias bias_coll gnd rppd w=1u l=9.4u
 
