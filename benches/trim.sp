@@ -41,10 +41,10 @@ xsar clk rst_n cmp code4 code3 code2 code1 code0 done vdd_logic 0 sar_cosim
 .control
 save quad_p quad_n det_main det_replica det_ref_p det_ref_n vdd_logic done code4 code3 code2 code1 code0
 
-* Trapezoidal rule at reltol 5e-4 in place of the global gear at 1e-4. It reads the
-* swing within 0.3 % of a reltol 1e-5 reference in a quarter of the CPU time, where
-* gear at 1e-3 damped the 65 GHz waveform and read 1.4 % low.
-option method=trap reltol=5e-4
+* Gear at reltol 2e-4 reads the swing within 1 % of a reltol 1e-5 reference in a third
+* of its CPU time. The trapezoidal rule stopped with 'timestep too small' in the LO
+* pass-through pair at ss_hot, and gear at 5e-4 read more than 1 % low.
+option method=gear reltol=2e-4
 tran 0.4p 24.5n 0 0.4p
 
 * comparator inputs before the LO reaches the detectors

@@ -41,7 +41,9 @@ xcc_lo ib_lo gnd cap_cmim w=18u l=36u
 xr_lo blo i_lo gnd rppd w=2u l=1.37u
 xc_lo i_lo gnd cap_cmim w=20u l=20u
 xr_dac blo i_dac gnd rppd w=2u l=1.37u
-xc_dac i_dac gnd cap_cmim w=20u l=20u
+* A DAC code step trades base charge between the bits. 4.4 pF holds the line within about
+* 0.1 mV, where the reference's own loop would take 0.5 ns to recover it.
+xc_dac i_dac gnd cap_cmim w=54u l=54u
 
 * detector bleed pair
 * 100 uA each, adjacent 1x devices with equal degeneration for matched droop

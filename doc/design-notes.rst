@@ -261,11 +261,13 @@ Whole channel
 -------------
 
 Gain ripple at ff_cold
-   The first sign-off run gives 4.4 dB of ripple at ff_cold, where the
-   75 GHz tone comes out 4 dB above the sum of the LNA and mixer block
-   figures (36.0 dB against about 31.8 dB) while the other tones agree. The
-   other corners give 1.2 to 2.4 dB. The cause is not found yet, and the row
-   is open.
+   The first sign-off run gave 4.4 dB of ripple at ff_cold, where the
+   75 GHz tone came out 4 dB above the sum of the LNA and mixer block
+   figures (36.0 dB against about 31.8 dB) while the other tones agreed. The
+   block sum was wrong rather than the channel: ``mixer_if`` drives the
+   mixer from 100 ohm, not from the LNA's output network, and loses 5 to
+   8 dB in mismatch that varies with frequency. The ripple was closed on
+   the extracted core by the output ladder below (1.2 dB at ff_cold).
 
 Detector gap under mismatch
    Without mismatch the idle gap between the two detectors beyond the
@@ -279,3 +281,90 @@ DAC step at ff_cold
    ``make lo-sweep`` gives a largest step of 18.2 mV between neighbouring
    codes at ff_cold against the plan's 18 mV. The three CI codes (0, 16, 31)
    don't show it.
+
+Drawn Gilbert core
+------------------
+
+PCell import
+   With ``pypreprocessor`` on ``sys.path``, its inner package shadowed the
+   one that the kit's PCell library imports ("No module named
+   pypreprocessor.pypreprocessor"). Only the library's own folder and
+   ``pycell4klayout-api/source/python`` go on the path.
+
+Core under 0 dB at ss_hot
+   The schematic core gave -0.95 dB from its RF pins to its IF pins at
+   ss_hot with 300 mV of LO at the quad, against the 0 dB of its row. The IF
+   amplifier's input costs about 1 dB of that and the 35 GHz IF pole more.
+   The loads went from 100 to 125 ohm, and the IF low-pass capacitor was cut
+   so that the pole stays near 35 GHz with the loads, the quad collectors and
+   the drawn IF wiring (about 4 fF across the pair).
+
+Shorts and opens while drawing
+   A metal-5 IF pin crossed the other IF track and shorted the outputs, so
+   the IF pins are on metal 4. Moving the LO capacitors left one RF
+   capacitor's top-plate tab off its plate, and LVS found the base nets
+   unmatched. The capacitor heights now follow the base strap.
+
+DRC while drawing
+   Packed transconductor halves sat 0.275 um apart and 0.30 um from the
+   degeneration row (pSD.b), the base bias resistors sat too close to the
+   degeneration halves (EXTB.b), and a load's via stack sat 0.15 um from a
+   quad collector stack, where the cuts merged (V2.a to V4.a). The halves
+   were respaced, the resistors moved down, and the loads put on the quad
+   pitch.
+
+Unnamed inner nets
+   After extraction, mirrored nets came out as ``emitter``, ``emitter_``
+   and so on, and probes could not find them. Text labels on those nets
+   keep their schematic names.
+
+LO swing on the extracted core
+   At a fixed LO drive the quad swing fell from 305 to 256 mV, from about
+   11 fF on each quad net. The ``core`` bench sizes its LO for 300 mV at the
+   quad in a 0.5 ns run before it measures, and the LO tracks were spaced
+   further apart (coupling from 2.3 to 1.5 fF). The DAC range is discussed
+   under the LO path.
+
+Extracted capacitance above a few fF
+   The p n n p order of the quad halves spreads each IF net across a 47 um
+   row (about 3 fF of track), and the p n n p transconductor needs a 32 um
+   strap for its outer pair. Each RF capacitor's plate adds about 3 fF. The
+   nets came out at 6 to 11 fF each. Moving the RF capacitors under the
+   transconductor barely helped. The IF wiring used up the whole IF
+   low-pass budget, which leaves that capacitor at the kit's smallest size.
+
+LNA output ladder on the extracted core
+   The drawn core's rf-pin and base capacitance, with the channel's 8 fF
+   wire, took the mixer's input from 25 ohm with 20.2 fF to 5.56 ohm with
+   40.8 fF a side at tt. The old ladder then put only about 15 ohm on stage
+   2's collector, its response split into two peaks near 70 and 96 GHz, and
+   an LNA, mixer and IF chain run estimated 4.6 dB of ripple at ff_cold and
+   16.0 dB of lowest gain at ss_hot. The ladder was re-synthesized for the
+   new load over 50 to 100 GHz with the first two reflection-zero pairs
+   mirrored, which puts about 40 ohm on the collector. The channel then gave
+   22.55 dB lowest gain at ss_hot and 1.20 dB ripple at ff_cold
+   (``signoff sim signoff/downconverter.toml channel``, extracted core).
+   The load's Q of 8.6 is above the Bode-Fano bound for that tilted band
+   (the script prints 143.7 % used), so the ladder follows its target only
+   near 82 GHz.
+
+Gain into an asymmetric mixer
+   ``lna_ac`` took the power into the mixer from the p side's current alone.
+   The extracted core's two bases differ (3.8 against 2.7 fF to ground, 2.0
+   against 1.1 fF to the emitter), so the figure misread by up to 7 dB. It
+   now sums the power into both sides and includes the 8 fF wire at the
+   mixer pins.
+
+Crossed corners
+---------------
+
+Transconductor V_CE with bcs resistors
+   The gap between quad_bias and gm_bias is the bias string's current
+   through rppd, so it follows the sheet resistance, while the quad's V_BE
+   that it must cover does not. Slow cold devices with bcs resistors left
+   the transconductor 0.522 V (``signoff sim corners/crossings.toml headroom
+   --corner ss_bcs_cold``), 0.554 V at ss_bcs_hot and 0.572 V at ff_cold
+   moved to 85 C and 3.135 V. 0.3 kohm moved from the quad_bias resistor to
+   the gap gives 0.624, 0.661 and 0.625 V. The tail keeps its V_CE at
+   ss_cold, and every HBT keeps at least 0.61 V at every crossing. The cases are rows
+   ``hbt_vce_min_fast_hot`` and ``crossed_corners`` ``hbt_vce_min_crossed``.

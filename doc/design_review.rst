@@ -106,3 +106,71 @@ the open list in ``signoff/pending``.
        the schematic.
      - Row ``conversion_gain`` stays open in ``signoff/pending``. The layout,
        its extraction and the extracted channel run are *not built yet*.
+
+Second review
+-------------
+
+The plan's sections on the drawn core, the model, the SAR's flow and the CPU
+budget were reviewed the same way after the first cut had landed. The
+numbering continues from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - The CPU budget did not close. With reltol 1e-3 everywhere, the first
+       cut's benches and the model still cost about 49 % of the first cut's
+       CPU time on the slower machine, before the core's bench, the layout
+       checks and the flow. That is near CI's 2-hour limit on 2 cores.
+     - serious
+     - The whole CI is held to 40 % of the first cut's CPU time on one
+       machine. Each long bench's solver setting is chosen against a
+       reference run at reltol 1e-5, within 1 % or 0.1 dB. Reset is released
+       0.5 ns after the start, and the channel ends one clock after its
+       gain window.
+     - ``doc/cpu_time.rst`` records each bench's CPU time at the first cut
+       and now, its settings against the reference, and the whole CI as a
+       ratio.
+   * - 10
+     - A SAR bench with no corner reads only committed parameters, so a 20 %
+       loss of detector efficiency at ss_hot would move the trimmed swing to
+       about 375 mV unseen.
+     - serious
+     - The SAR bench runs at tt from its own block runs, and the model bench
+       runs the model's trim at every corner.
+     - *Not built yet* (the model, ``sar_bench``, and the project row on
+       ``model.trim_failures``).
+   * - 11
+     - The drawn core was budgeted on gain alone. 10 fF on each IF net moves
+       the ff_cold ripple from 4.39 to about 4.76 dB while the gain margin
+       still passes.
+     - serious
+     - The extracted capacitance of the IF nets, the transconductor bases
+       and the transconductor-to-quad nodes is held against gain and ripple,
+       and the IF low-pass capacitor is reduced by the extracted IF
+       capacitance.
+     - ``channel`` at every corner on the extracted core (rows
+       ``conversion_gain`` and ``gain_ripple``). The extracted capacitance of
+       each net is in ``doc/datasheet.rst``.
+   * - 12
+     - The model had no LO input, so its swing was never zero and the SAR's
+       restart on a missing or late LO could not be exercised around it.
+     - moderate
+     - The model takes the LO's available power, and the swing is zero while
+       the LO is absent.
+     - *Not built yet* (``sar_bench`` cases with the LO absent, late, and
+       arriving between the last decision and the check).
+   * - 13
+     - The planted fault meant to move a model figure was caught only for the
+       two largest DAC bits, because code 31 sits just 25 mV over its 400 mV
+       row at ss_hot.
+     - moderate
+     - The fault halves bit 4's current, and the model bench prints its own
+       code-31 swing, held at ss_hot by a project row.
+     - *Not built yet* (the model and its fault).
