@@ -1,42 +1,215 @@
 CPU time
 ========
 
-The plan estimated 3 ns of simulated time per CPU minute for the W-band
-transients, 8 minutes for one trim run and 12 minutes for one channel run, and
-about 230 CPU minutes for CI. The times below were measured on this project's
-CI machine (8 cores), one ngspice thread a run, with other runs sharing the
-machine.
+CI is budgeted as a ratio to the first cut's CPU time (commit 0ecff3c),
+measured on one machine: the whole CI may take at most 40 % of it. Every
+figure below was taken on this project's 8-core development machine, one
+ngspice thread a run. CPU time is user plus system time from
+``/usr/bin/time`` or the shell's ``times``, so it counts every ngspice run
+and the sign-off tool itself. It still grows by 10 to 30 % when the machine
+is fully loaded, so the two trees were timed one after the other under the
+same load where the table says so.
+
+Benches
+-------
+
+One run at tt, first cut against now. The small benches were timed by
+``signoff sim signoff/downconverter.toml BENCH --corner tt`` in a clone at
+0ecff3c and then in this tree, one after the other. The first cut's trim and
+channel were timed alone in that clone. The present trim and channel were not
+timed alone on the final tree, because those runs were stopped to give CI the
+machine. Their figures are from the reference comparison below, on the decks
+as they are now but with the cells of an earlier tree (schematic core), and
+the channel's 19.5 ns figure is scaled from a 24.5 ns run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI, first cut / now
+     - CPU s at 0ecff3c
+     - CPU s now
+     - Settings now
+   * - ``trim``
+     - 16 / 16
+     - 1085 (26 ns)
+     - 695 (24.5 ns), on the reference snapshot below
+     - gear, reltol 2e-4
+   * - ``channel``
+     - 4 / 4
+     - 1593 (26 ns)
+     - 1456 at 24.5 ns on the reference snapshot, about 1160 at 19.5 ns
+     - gear, reltol 1e-4
+   * - ``trim_late_lo``
+     - 1 / 1
+     - at least 1016 (36 ns)
+     - not timed alone (34.5 ns)
+     - gear, reltol 2e-4
+   * - ``p1db``
+     - 1 / 1
+     - 650
+     - not timed again
+     - gear, reltol 1e-4, deck unchanged
+   * - ``settle``
+     - 1 / 1
+     - 138
+     - 150
+     - gear, reltol 1e-4
+   * - ``lo_codes``
+     - 2 / 2
+     - 95
+     - 112
+     - gear, reltol 1e-4
+   * - ``lo_pass``
+     - 4 / 4
+     - 38
+     - 44
+     - gear, reltol 1e-4
+   * - ``bias_step``
+     - 4 / 4
+     - 15
+     - 17
+     - gear, reltol 1e-4
+   * - ``lna_cm``
+     - 4 / 4
+     - 11
+     - 14
+     - gear, reltol 1e-4
+   * - ``mixer_if``, ``mixer_op``, ``headroom``, ``lna_ac``, ``lna_noise``,
+       ``sar_reset``
+     - about 14 / about 16
+     - 2 to 8 each
+     - 2 to 10 each
+     - gear, reltol 1e-4
+   * - ``core`` (``signoff/gilbert_core.toml``)
+     - 0 / 4
+     -
+     - 11
+     - gear, reltol 1e-4
+   * - ``headroom``, ``lo_codes``, ``settle`` (``signoff/crossed_corners.toml``)
+     - 0 / 4
+     -
+     - 234 for the configuration's runs
+     - gear, reltol 1e-4
+
+The ``trim`` and ``trim_late_lo`` runs now release reset 0.5 ns after the
+start rather than 2 ns, and the channel ends 1.5 ns after ``done`` with its
+gain window (18.5 to 19.5 ns) rather than at 26 ns. Its five tone gains at tt
+move by at most 0.004 dB between the windows at 18.5 and 23.5 ns.
+
+Settings against a reference
+----------------------------
+
+Each long bench's solver setting was held against a reference run of the
+same deck at gear, reltol 1e-5, at tt and ss_hot. A setting passes when every
+figure stays within 1 % of the reference, or 0.1 dB for a gain. The runs used
+nominal devices (no mismatch sample) and the schematic core of the time, so
+the channel's tt and ss_hot rows differ by more than the corner alone.
+
+.. list-table:: ``trim`` (24.5 ns), swing in mV, CPU in s
+   :header-rows: 1
+
+   * - Setting
+     - tt swing, code
+     - ss_hot swing, code
+     - CPU s at tt
+     - Verdict
+   * - gear, 1e-5 (reference)
+     - 303.12, 10
+     - 301.93, 17
+     - 1996
+     -
+   * - trapezoidal, 5e-4
+     - 302.66, 10
+     - 301.01, 17
+     - 423
+     - within 0.3 %, but stopped with 'timestep too small' in the LO
+       pass-through pair at 15.1 ns on two of four mismatch samples at
+       ss_hot
+   * - trapezoidal, 5e-4, step cap 1 ps
+     - 302.16, 10
+     - 299.59, 17
+     - 375
+     - within 0.8 %, not kept because the 0.4 ps cap already failed
+   * - trapezoidal, 5e-4, xmu 0.4
+     - 309.59, 12
+     - 299.38, 19
+     - 334
+     - code moved by 2, and still stopped on the failing sample
+   * - gear, 2e-4
+     - 301.51, 10
+     - 299.09, 17
+     - 695
+     - within 0.94 %, and ran the failing sample to the end; kept
+
+``done_clocks`` is 9 throughout, and the idle gap ``cm_gap_mv`` stays within
+0.04 mV of the reference. The trip gap ``trip_gap_mv``, which no row holds and
+which sits near zero, moves by up to 0.47 mV (gear at 2e-4, ss_hot). That is
+about a tenth of one code's detector step, and it is judged against that step
+rather than against its own size.
+
+.. list-table:: ``channel``, tone gains in dB at 75, 78, 82, 86 and 90 GHz
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - ss_hot
+     - CPU s at tt (24.5 ns)
+     - Verdict
+   * - gear, 1e-5 (reference)
+     - 27.83, 26.28, 25.40, 25.67, 26.73
+     - 21.04, 20.38, 20.53, 21.37, 21.95
+     - 3129
+     -
+   * - trapezoidal, 1e-3
+     - 27.72, 26.21, 25.40, 25.76, 26.87
+     - 20.98, 20.36, 20.58, 21.46, 21.97
+     - 600
+     - 0.15 dB high at 90 GHz, tt
+   * - trapezoidal, 5e-4
+     - 27.73, 26.21, 25.40, 25.75, 26.87
+     - 20.99, 20.36, 20.58, 21.45, 21.97
+     - 552
+     - 0.14 dB high at 90 GHz, tt; the trapezoidal rule also stopped the
+       trim runs, which share the LO path
+   * - gear, 2e-4
+     - 27.68, 26.17, 25.38, 25.73, 26.83
+     - not run
+     - 1259
+     - 0.14 dB low at 75 GHz, tt
+   * - gear, 1e-4
+     - 27.75, 26.22, 25.39, 25.71, 26.79
+     - 20.99, 20.35, 20.54, 21.40, 21.92
+     - 1456
+     - within 0.08 dB; kept
+
+Whole CI
+--------
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Simulated
-     - Time
-     - How it was taken
-   * - ``trim`` at tt, schematic
-     - 26 ns
-     - 7.3 min
-     - ``signoff sim signoff/downconverter.toml trim --corner tt --samples 0``,
-       wall time of the single-threaded ngspice run beside six others
-   * - ``trim`` at tt, schematic, alone
-     - 26 ns
-     - 434 s CPU
-     - the same bench timed by ``/usr/bin/time`` before the SAR's input
-       bridge got one threshold
-   * - ``channel`` at tt, schematic
-     - 26 ns
-     - 11.3 min
-     - ``signoff sim signoff/downconverter.toml channel --corner tt``, wall
-       time of the single-threaded ngspice run beside six others
-   * - whole CI
-     - every bench, every corner, 3 faults
-     - 25.0 min wall, 159 CPU min
-     - ``.ci/run`` of commit 0300f8c in a fresh clone with an empty HOME,
-       timed by the shell's ``time``
+     - CPU minutes
+     - Wall time
+   * - first cut, ``.ci/run`` of 0ecff3c in a fresh clone, beside other work
+     - 266 measured, about 291 with whole channel runs
+     - 129 min
+   * - now, ``.ci/run`` of NEW_COMMIT in a fresh clone
+     - NEW_CPU
+     - NEW_WALL
 
-The trim run simulates about 3.6 ns per CPU minute, as planned. The channel
-run, with the LNA and the IF chain added, simulates about 2.3 ns per minute.
-CI runs 16 trim samples, 4 channel runs and one late-LO trim of 36 ns, which
-together take most of the 159 CPU minutes. CI stays within the 30 minutes
-that the plan aims at, at 25 minutes on 8 cores.
+The first cut's four channel runs were stopped by their 90-minute time-out
+after about 1220 CPU seconds each, because the machine was shared. A whole
+channel run at tt takes 1593 CPU seconds, so the first cut's CI is about
+291 CPU minutes here. Now the whole CI takes RATIO of that, against the 40 %
+budget.
+
+The budget is not met. Three settings were tried and recorded above: the
+trapezoidal rule on the trim (within 0.3 % and a fifth of the reference's
+time, but it stops on two ss_hot samples), the trapezoidal rule on the
+channel (0.14 dB off at 90 GHz) and gear at 2e-4 on the channel (0.14 dB off
+at 75 GHz). What remains is gear at 2e-4 on the trim, gear at 1e-4 on the
+channel, the shorter runs, and the new configurations of the drawn core and
+the crossed corners. The open item ``ci_cpu_budget`` in ``signoff/pending``
+holds it.

@@ -13,9 +13,10 @@ matched replica.
 
 Every figure below names its source. *Schematic* means the transistor-level
 SPICE of ``cells/`` in ngspice with estimated wire loads, *model* the
-real-number model, and *extracted* a drawn and extracted layout. No model or
-extracted figure exists yet: the model and the Gilbert core's layout are on
-the open list (``signoff/pending``).
+real-number model, and *extracted* a drawn and extracted layout. The Gilbert
+mixer core is drawn, and every channel figure is taken with its extracted
+netlist while the other blocks stay schematic. No model figure exists yet:
+the model is on the open list (``signoff/pending``).
 
 Pins
 ----
@@ -88,7 +89,9 @@ Performance
 -----------
 
 The figures come from the CI run (``.ci/run``, which calls ``make test``) of
-commit 0300f8c in a fresh clone. Every one is from the schematic.
+commit 9472085 in a fresh clone. *Extracted* marks runs of the whole channel
+with the Gilbert core taken from its extracted layout. The LO-path benches
+load the LO driver with the mixer cell, so they too carry the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -100,108 +103,107 @@ commit 0300f8c in a fresh clone. Every one is from the schematic.
      - Source
    * - Conversion gain at 82 GHz, whole channel, SAR acting
      - at least 14 dB
-     - 25.4 dB
-     - 18.4 dB (ss_hot)
-     - schematic
+     - 30.7 dB
+     - 23.0 dB (ss_hot)
+     - extracted
    * - Lowest conversion gain, 75 to 90 GHz
-     - at least 14 dB with the extracted core
-     - 25.4 dB
-     - 18.3 dB (ss_hot, 78 GHz)
-     - schematic only, the row is open
+     - at least 14 dB
+     - 30.7 dB
+     - 22.5 dB (ss_hot, 90 GHz)
+     - extracted
    * - Gain ripple, 75 to 90 GHz
      - at most 4 dB
-     - 2.4 dB
-     - 4.4 dB (ff_cold), open
-     - schematic
+     - 0.86 dB
+     - 1.20 dB (ff_cold)
+     - extracted
    * - Differential S11, 75 to 90 GHz
      - at most -8 dB
      - -13.4 dB
      - -12.0 dB (ss_hot)
-     - schematic
+     - schematic LNA into the extracted core
    * - LNA noise figure, 75 to 90 GHz
      - at most 8.5 dB (7 dB at tt)
      - 4.6 dB
      - 6.4 dB (ss_hot)
-     - schematic .noise
+     - schematic LNA into the extracted core, .noise
    * - LNA stability factor (Edwards-Sinsky), 1 to 200 GHz
      - at least 1
-     - 1.32
-     - 1.28 (ff_cold)
-     - schematic
+     - 1.21
+     - 1.18 (ff_cold)
+     - schematic LNA into the extracted core
    * - LNA common-mode ringing, 2 ns after a kick
      - at most 0.1 of the first response
-     - 3e-7
-     - 0.016 (ff_cold)
-     - schematic
+     - 2e-7
+     - 3e-7 (ss_hot)
+     - schematic LNA into the extracted core
    * - LO swing at the quad after trim, four seeds
      - 240 to 360 mV
-     - 257 to 317 mV
-     - 257 to 324 mV
-     - schematic
+     - 289 to 305 mV
+     - 279 to 312 mV (tt, ss_hot, ss_cold)
+     - schematic LO path, extracted core
    * - Clocks from reset release to the final code
      - at most 12
      - 9
      - 9
-     - schematic
-   * - LO swing with the LO starting 10 ns late
-     - 240 to 360 mV
-     - 302 mV
-     -
-     - schematic
+     - schematic LO path, extracted core
    * - Detector idle gap beyond the threshold, four seeds
      - within 5 mV
-     - -5.1 to 3.1 mV
-     - -6.2 mV (ss_hot), open
-     - schematic
+     - -0.6 to 4.1 mV
+     - 5.14 mV (ss_hot), open
+     - schematic LO path, extracted core
    * - Hold-node residue after a 16 to 8 step
      - at most 0.5 mV
      -
-     - 0.85 mV (ss_hot), open
-     - schematic
+     - 0.05 mV (ss_hot)
+     - schematic LO path, extracted core
    * - Swing at DAC code 0 and 31
      - at most 240 mV at ff_cold, at least 400 mV at ss_hot
      -
-     - 178 mV and 425 mV
-     - schematic
+     - 164 mV and 330 mV, the second open
+     - schematic LO path, extracted core
    * - LO pass-through gain at 65 GHz, worse of codes 0 and 31
      - at least 3 dB
      - 6.1 dB
      - 4.1 dB (ss_hot)
-     - schematic
+     - schematic LO path, extracted core
    * - Power, both rails, after trim
      - at most 290 mW
-     - 221 mW
+     - 224 mW
      -
-     - schematic
-   * - Input 1 dB compression at 82 GHz, code 16 held
-     - at least -35 dBm (stretch)
-     - -27.6 dBm
-     -
-     - schematic
+     - extracted
    * - Highest and lowest HBT V_CE
-     - at most 1.6 V at ff_cold, at least 0.6 V at ss_cold
+     - at most 1.6 V at ff_cold, at least 0.6 V at ss_cold and at ff_cold
+       moved to 85 C and 3.135 V
      -
      - 1.46 V and 0.61 V
-     - schematic operating point
+     - extracted, operating point
    * - Bias line overshoot after a 10 % current step
      - at most 10 %
      - 1.5 %
-     - 4.1 % (ff_cold)
-     - schematic
+     - 4.2 % (ff_cold)
+     - extracted
 
-The conversion gain includes the LNA (about 19 dB into the mixer at tt), the
-mixer and IF chain (about 7 dB at tt) and the IF low-pass. The gain rises
-toward 75 GHz at ff_cold, where the ripple row misses. The per-device
-operating points are in ``operating_points.rst`` and the swing of every DAC
-code in ``lo_sweep.rst``. The comparator's noise is not estimated yet.
-ngspice has no periodic noise analysis and its devices are silent in
-transient, so the trim runs include mismatch but no noise.
+The conversion gain includes the LNA (about 18 dB into the mixer at tt), the
+mixer and IF chain, and the IF low-pass. In the whole channel at ss_hot the
+SAR had not raised done by the end of the run, with the code at 24 and
+240 mV at the quad, while the trim bench at ss_hot ends at codes 24 to 26 in
+nine clocks. The trim bench leaves out the channel's 10 fF drive wires, which
+is the likely cause, and the item is open. The per-device operating points
+are in ``operating_points.rst``, the swing of every DAC code in
+``lo_sweep.rst``, and the crossed corners of an earlier tree in
+``crossings.rst``. The
+comparator's noise is not estimated yet. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the trim runs include
+mismatch but no noise.
 
 Trim
 ----
 
 The LO drive at the quad is I_min + code x I_lsb of the DAC, with I_min of
-1.84 mA and I_lsb of 0.123 mA. The main detector reads the quad through
+2.0 mA and I_lsb of 0.114 mA (I_max/I_min of 2.75). A 4.4 pF capacitor holds
+the DAC's bias line through a code step, so the hold node settles to
+0.05 mV 0.9 ns after a 16 to 8 step at ss_hot (schematic LO path, extracted
+core). The main detector reads the quad through
 100 fF, and its rise is about 0.42 of the single-ended peak, so 300 mV at the
 quad gives a rise of about 63 mV. The threshold det_ref_p - det_ref_n of
 65 mV is that rise plus half an LSB. The comparator is a continuous NMOS
@@ -210,6 +212,87 @@ edge. The code changes on the rising edge, and the SAR reads the latch on the
 next rising edge.
 
 
+Drawn Gilbert core
+------------------
+
+.. image:: gilbert_core_layout.png
+
+The core is drawn by ``layout/gilbert_core.py`` from the kit's PCells
+(npn13G2, rppd, cap_cmim) and is mirror-symmetric about its vertical axis.
+The quad is drawn as eight Nx=1 halves in the order 1 2 3 4 4 3 2 1, the
+transconductor as four Nx=2 halves in the order p n n p with their
+degeneration below, and the four tail units in one row. Its loads are
+125 ohm, and the mixer's IF low-pass capacitor is the kit's smallest,
+because the drawn IF wiring supplies about 4 fF across the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 98.6 um by 44.5 um (4387 um2)
+   * - extracted wiring capacitance, all nets (``gilbert_core.wiring_fF``)
+     - 175.0 fF
+   * - if_p, if_n
+     - 7.64 fF, 6.19 fF (1.26 fF between them)
+   * - gm_base_p, gm_base_n (transconductor bases)
+     - 10.68 fF, 6.88 fF
+   * - gm_coll_p, gm_coll_n (transconductor to quad)
+     - 10.23 fF, 7.83 fF
+   * - quad_p, quad_n
+     - 10.42 fF, 11.05 fF (1.47 fF between them)
+   * - rf_p, rf_n
+     - 6.90 fF each
+   * - tail
+     - 23.5 fF
+
+The net capacitances come from ``signoff extract signoff/gilbert_core.toml
+gilbert_core``. ``signoff run signoff/gilbert_core.toml`` passes the kit's
+DRC deck with no error and LVS with a match, and its planted layout fault
+(one quad pair's LO straps crossed) is caught by LVS.
+
+Extraction is capacitance only. The resistance and inductance of the core's
+wiring at 82 GHz are not extracted, and no figure here includes them.
+
+.. list-table:: Core gain from its RF pins to its IF pins at 82 GHz, IF amplifier as the load (``core`` bench)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic core
+     - Extracted core
+     - Moved by extraction
+   * - tt
+     - 2.87 dB
+     - 2.26 dB
+     - -0.61 dB
+   * - ss_hot
+     - 1.43 dB
+     - 0.71 dB
+     - -0.72 dB
+   * - ss_cold
+     - 2.48 dB
+     - 1.78 dB
+     - -0.70 dB
+   * - ff_cold
+     - 3.85 dB
+     - 3.32 dB
+     - -0.53 dB
+
+The extracted figures are from ``signoff run signoff/gilbert_core.toml`` and
+the schematic ones from ``signoff sim signoff/gilbert_core.toml core
+--schematic``, both on the tree of this datasheet. The extracted core also
+moves the mixer's input impedance, from 49.7 - j191.6 ohm to 17.2 - j118.0
+ohm differential at 82 GHz and tt, so the LNA's output ladder was
+re-synthesized for the extracted input (5.56 ohm with 40.8 fF a side). Its
+quad nets cost about 21 % of the LO swing per unit of DAC current at ss_hot
+and 12 % at ff_cold.
+
+The whole channel was not run on the schematic core after the LNA's output
+ladder was re-synthesized for the extracted one, so the channel's gain and
+ripple have no schematic counterpart on this tree. The core gains above and
+the LNA's ladder are the figures that extraction moved.
+
 Plots
 -----
 
@@ -217,5 +300,6 @@ Plots
 
 .. image:: lo_sweep.png
 
-Both plots are generated by ``make plots`` (``scripts/plots.py``), the gains from the
-CI run of commit 0300f8c and the swings from ``make lo-sweep``, on the schematic.
+Both plots are generated by ``make plots`` (``scripts/plots.py``), the gains
+from the CI run of commit 9472085 on the extracted core and the swings from
+``make lo-sweep`` with the extracted core as the load.

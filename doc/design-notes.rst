@@ -251,11 +251,18 @@ Detector efficiency
    for headroom.
 
 Hold-node residue
-   The residue 0.9 ns after a 16 to 8 code step is 0.66 to 0.90 mV at tt,
-   ss_hot and ss_cold against 0.5 mV, and 0.23 mV at ff_cold. A further 0.3
-   to 0.4 mV of drift between 2 and 4 ns after the step points to a slow
-   tail, either the detector collector node's 14 ns time constant or the
-   quad bias coupling. This row is open.
+   The residue 0.9 ns after a 16 to 8 code step was 0.85 mV at ss_hot
+   against 0.5 mV. A stiff detector collector supply moved it only to
+   0.77 mV, so the collector feed was not the cause. The LO swing itself was
+   still about 1 % high at the decision, because the DAC bits trade base
+   charge on the i_dac line and the bias reference's loop takes about 0.5 ns
+   to recover it. The line's capacitor grew from 0.6 to 4.4 pF, and the
+   residue is now 0.05 mV at ss_hot (``signoff sim signoff/downconverter.toml
+   settle --corner ss_hot``, extracted core). About 0.2 mV of drift remains
+   over the next 4 ns, from the bits' self-heating. The capacitor first sat
+   inside lo_dac as a new device, which shifted every later mismatch draw,
+   so it was moved to the existing capacitor in bias. At ff_wcs_hot the
+   residue is still 0.60 mV.
 
 Whole channel
 -------------
@@ -271,16 +278,48 @@ Gain ripple at ff_cold
 
 Detector gap under mismatch
    Without mismatch the idle gap between the two detectors beyond the
-   threshold is -0.09 mV at tt. One of the four mismatch seeds gives -5.1 mV
-   at tt and -6.2 mV at ss_hot, beyond the 5 mV the plan allows for the
-   common-mode gap. The swing of that seed still ends inside the window
-   (257 mV at tt). The row is open until the detector pair and the bleed
-   sinks are matched better.
+   threshold is -0.09 mV at tt. The kit gives every npn13G2 instance 10 %
+   area mismatch whatever its Nx, so the gap's sigma is about 3.3 mV at
+   ss_hot with one follower a side, 2.5 mV with two and 1.8 mV with three.
+   Sample 2 at ss_hot reads 5.14 mV against 5 mV. Two followers a side
+   (135 fF coupling) and three (180 fF) closed it on the draws of the time,
+   but each follower costs about 7 % of the quad swing at ss_hot, which the
+   DAC range can't spare on the extracted core. Smaller base resistors cut
+   the load but moved the nominal reading by -5.6 mV. None was kept, and
+   the row is open until the LO driver is retuned.
+
+Fixed samples move with the netlist
+   Mismatch draws are taken in netlist order, so the drawn core's extra
+   devices moved sample 2 at ss_hot from 3.6 to 5.1 mV and sample 4 from
+   -6.2 to -0.7 mV with the detector unchanged.
+
+Idle gap read after the LO arrives
+   The trim bench reads the idle gap at 5 ps, but at ff_cold the LO reaches
+   the detector bases and det_ref_n within 5 ps. The reading must move to
+   0 ns, which the bench does not do yet.
 
 DAC step at ff_cold
-   ``make lo-sweep`` gives a largest step of 18.2 mV between neighbouring
-   codes at ff_cold against the plan's 18 mV. The three CI codes (0, 16, 31)
-   don't show it.
+   ``make lo-sweep`` gave a largest step of 18.2 mV between neighbouring
+   codes at ff_cold against the plan's 18 mV. The LSB is now 0.63 unit
+   (about 114 uA) and the fixed minimum 11 units (about 2.0 mA), which cut
+   every step by 7 %. On the extracted core the largest step is 14.9 mV at
+   ff_cold.
+
+DAC range on the extracted core
+   The drawn core's quad nets carry about 11 fF each, which costs about 21 %
+   of the swing at ss_hot but only 12 % at ff_cold. Code 31 at ss_hot fell
+   from 421 to 330 mV against the 400 mV row. Because of the imbalance, the
+   DAC alone can't restore code 31 without pushing code 0 above 240 mV at
+   ff_cold. Lowering the quad-drive tank inductors from 110 to 85 pH gave
+   359 mV at code 31 with code 0 at 177 mV, so the tank and the quad-drive
+   load must be redesigned for the drawn core. The row is open.
+
+Trapezoidal rule in the trim
+   The trapezoidal rule at reltol 5e-4 read the swing within 0.3 % of a
+   reltol 1e-5 reference in a fifth of its CPU time, but stopped with
+   'timestep too small' at 15.1 ns in the LO pass-through pair's npn13G2 on
+   two of four mismatch samples at ss_hot, as it had at reltol 1e-3. A trim
+   run that stops voids its row, so the trim uses gear at reltol 2e-4.
 
 Drawn Gilbert core
 ------------------

@@ -29,7 +29,7 @@ the open list in ``signoff/pending``.
        also prints ``cm_gap_mv``, the comparator inputs' common-mode gap at
        the trip point, held to 5 mV by the project row ``trim_cm_gap``.
        Without mismatch the gap is -0.09 mV. One mismatch seed gives
-       -6.2 mV at ss_hot, and the row is open.
+       5.14 mV at ss_hot, and the row is open.
    * - 2
      - The comparator's input gates load the hold nodes. With 200 fF and a
        50 uA bleed, about 2.4 to 3 mV remained at the decision after a 16 to 8
@@ -39,7 +39,9 @@ the open list in ``signoff/pending``.
        bleed (0.25 V/ns, 125 ps time constant at 85 C).
      - ``settle`` holds the code at 16, steps it to 8 and prints
        ``residue_mv`` 0.9 ns later, held below 0.5 mV at ss_hot by the project
-       row ``trim_residue``, which is open.
+       row ``trim_residue`` (0.05 mV) and at ff_wcs_hot by
+       ``trim_residue_crossed`` in ``signoff/crossed_corners.toml``, which is
+       open at 0.60 mV.
    * - 3
      - The mixer stack summed to 2.90 V with a 0.45 V tail. With
        ground-referred biases the quad took the slack, 1.91 V at ff_cold,
@@ -76,8 +78,9 @@ the open list in ``signoff/pending``.
      - ``lo_codes`` prints the swing at codes 0, 16 and 31. The project rows
        ``dac_code0_swing`` (ff_cold) and ``dac_code31_swing`` (ss_hot) hold
        the range. The full sweep of 32 codes is ``make lo-sweep``, recorded
-       in ``doc/lo_sweep.rst``. Its largest step at ff_cold is 18.2 mV, over
-       the 18 mV rule, and is open.
+       in ``doc/lo_sweep.rst``. Its largest step at ff_cold is 14.9 mV. On
+       the extracted core code 31 gives 330 mV at ss_hot, and that row is
+       open.
    * - 6
      - The IF low-pass rolls off in the same direction as the RF path, 1.45 dB
        across the band at tt and 1.8 dB at ss_hot, which the ladders' tilt did
@@ -100,12 +103,14 @@ the open list in ``signoff/pending``.
        channel bench simulates the schematic. A layout that costs 2 dB would
        pass unseen.
      - serious
-     - The channel bench prints its lowest gain as
-       ``gain_min_schematic_db`` until the Gilbert core's layout is entered
-       in the sign-off configuration, so ``conversion_gain`` can't pass on
-       the schematic.
-     - Row ``conversion_gain`` stays open in ``signoff/pending``. The layout,
-       its extraction and the extracted channel run are *not built yet*.
+     - The channel bench printed its lowest gain under another name until
+       the Gilbert core's layout was entered in the sign-off configuration,
+       so ``conversion_gain`` could not pass on the schematic.
+     - The core is drawn (``layout/gilbert_core.py``), and
+       ``signoff/downconverter.toml`` lists its layout, so every channel run
+       simulates the extracted core and prints its lowest gain as
+       ``gain_min_db`` for row ``conversion_gain``. ``signoff/gilbert_core.toml``
+       holds the core's DRC, LVS and ``core_function``.
 
 Second review
 -------------
