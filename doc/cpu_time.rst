@@ -195,15 +195,18 @@ Whole CI
    * - first cut, ``.ci/run`` of 0ecff3c in a fresh clone, beside other work
      - 266 measured, about 291 with whole channel runs
      - 129 min
-   * - now, ``.ci/run`` of NEW_COMMIT in a fresh clone
-     - NEW_CPU
-     - NEW_WALL
+   * - now, ``.ci/run`` of 9472085 in a fresh clone, beside other runs for
+       its first 20 minutes
+     - 355
+     - 68 min
 
 The first cut's four channel runs were stopped by their 90-minute time-out
 after about 1220 CPU seconds each, because the machine was shared. A whole
 channel run at tt takes 1593 CPU seconds, so the first cut's CI is about
-291 CPU minutes here. Now the whole CI takes RATIO of that, against the 40 %
-budget.
+291 CPU minutes here. Now the whole CI takes 355 CPU minutes, 122 % of that,
+against the 40 % budget. Most of the rise is the trim at gear 2e-4 on the
+extracted core (about 14 CPU minutes a run at ss_cold and ff_cold), the two
+new configurations and the whole channel at gear 1e-4.
 
 The budget is not met. Three settings were tried and recorded above: the
 trapezoidal rule on the trim (within 0.3 % and a fifth of the reference's

@@ -139,8 +139,18 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
    * - LO swing at the quad after trim, four seeds
      - 240 to 360 mV
      - 289 to 305 mV
-     - 279 to 312 mV (tt, ss_hot, ss_cold)
+     - 279 to 312 mV
      - schematic LO path, extracted core
+   * - LO swing with the LO starting 10 ns late
+     - 240 to 360 mV
+     - 293 mV
+     -
+     - schematic LO path, extracted core
+   * - Input 1 dB compression at 82 GHz, code 16 held
+     - at least -35 dBm (stretch)
+     - -32.4 dBm
+     -
+     - extracted
    * - Clocks from reset release to the final code
      - at most 12
      - 9

@@ -44,13 +44,19 @@ in `doc/datasheet.rst`.
 | Gain ripple 75 to 90 GHz | at most 4 dB | 0.86 dB | 1.20 dB (ff_cold) | extracted | met |
 | Differential S11, 75 to 90 GHz | at most -8 dB | -13.4 dB | -12.0 dB (ss_hot) | extracted core as the LNA's load | met |
 | LNA noise figure, 75 to 90 GHz | at most 8.5 dB | 4.6 dB | 6.4 dB (ss_hot) | extracted core as the LNA's load, .noise | met |
-| LO swing at the quad after trim, four seeds a corner | 240 to 360 mV | 289 to 305 mV | 279 to 312 mV over tt, ss_hot and ss_cold | schematic LO path, extracted core | met |
+| LO swing at the quad after trim, four seeds a corner | 240 to 360 mV | 289 to 305 mV | 279 to 312 mV over all | schematic LO path, extracted core | met |
+| LO swing with the LO starting 10 ns late | 240 to 360 mV | 293 mV | | schematic LO path, extracted core | met |
 | Clocks from reset release to the final code | at most 12 | 9 | 9 | schematic LO path, extracted core | met |
 | LO pass-through gain at 65 GHz | at least 3 dB | 6.1 dB | 4.1 dB (ss_hot) | schematic LO path, extracted core | met |
 | Power, both rails, after trim | at most 290 mW | 224 mW | | extracted | met |
+| Input 1 dB compression at 82 GHz (stretch) | at least -35 dBm | -32.4 dBm | | extracted | met |
 | LNA noise figure at tt (stretch) | at most 7 dB | 4.6 dB | | extracted core as the LNA's load | met |
 | Core gain, RF pins to IF pins at 82 GHz | at least 0 dB | 2.26 dB | 0.71 dB (ss_hot) | extracted | met |
 | Model against transistors at 82 GHz | at most 1 dB | | | | open: no model yet |
+
+The run ended in `SIGNOFF OPEN` for the channel and the crossed corners,
+with every failing row on the open list, and `SIGNOFF PASS` for the drawn
+core. It took 68 minutes on 8 cores (355 CPU minutes).
 
 The channel at ss_hot did not raise done within its run (`channel_done_ss_hot`
 in `signoff/pending`), and the code-31 swing at ss_hot is 330 mV against the
