@@ -1,19 +1,12 @@
 Detector settling after a 16 to 8 code step
 .include $ROOT/cells/mixer.spice
+.include $ROOT/benches/sources.inc
 
 * The step lands 20 ps after the clock edge at 3 ns, as the SAR's bridges would place it,
 * and the comparator fires on the falling edge at 4 ns.
-.param det_ref=1.6 threshold=0.065 step=3.02n
+.param step=3.02n
 
-* supplies
-vcc vcc 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
-
-* bench bias currents, 200 uA Norton
-iib_rf 0 ib_rf dc 200u
-rib_rf ib_rf 0 100k
-iib_lo 0 ib_lo dc 200u
-rib_lo ib_lo 0 100k
+* bias
 xbias ib_rf ib_lo i_lna i_mix i_if i_lo i_dac i_det_main i_det_replica vcc 0 bias
 
 * LO source, -3 dBm available from 100 ohm differential
@@ -22,22 +15,14 @@ vlo_n lo_src_n 0 sin(0 -0.3162 65g)
 rlo_p lo_src_p lo_in_p 50
 rlo_n lo_src_n lo_in_n 50
 
-* LO path with its pass-through load
+* LO path
 xlo_driver lo_in_p lo_in_n lo_out_p lo_out_n drive_p drive_n tail vcc 0 i_lo lo_driver
 xlo_dac tail code4 code3 code2 code1 code0 vcc vdd_logic 0 i_dac lo_dac
-rout_p lo_out_p 0 50
-rout_n lo_out_n 0 50
 
 * mixer with its RF input terminated
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 xmixer rf_p rf_n drive_p drive_n quad_p quad_n if_p if_n vcc 0 i_mix mixer
-
-* detector references, 1k each
-vref_p ref_src_p 0 {det_ref + threshold/2}
-vref_n ref_src_n 0 {det_ref - threshold/2}
-rref_p ref_src_p det_ref_p 1k
-rref_n ref_src_n det_ref_n 1k
 
 * detectors, comparator and clock
 xdet_main quad_p quad_n det_main vcc 0 det_ref_n i_det_main peak_detector
