@@ -7,9 +7,9 @@ CONFIG := signoff/downconverter.toml
 CORNER ?= tt
 WORK ?= build/work/make
 
-.PHONY: all rtl sar-reset networks layout layout-png channel bench op-tables lo-sweep crossings plots test pytest signoff clean
+.PHONY: all rtl model-rtl sar-reset sar-flow sar-layout-png networks layout layout-png channel bench op-tables lo-sweep late-lo crossings plots test pytest signoff clean
 
-all: rtl layout
+all: rtl model-rtl layout
 
 # logic
 rtl: build/rtl/sar.vvp
@@ -18,6 +18,17 @@ build/rtl/sar.vvp: rtl/sar.sv rtl/sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/sar_cosim.sv rtl/sar.sv
 
+# channel model with the SAR in Icarus
+model-rtl: build/model/model_trim.vvp build/model/sar_bench.vvp
+
+build/model/model_trim.vvp: model/downconverter.sv rtl/sar.sv tb/model_trim.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ model/downconverter.sv rtl/sar.sv tb/model_trim.sv
+
+build/model/sar_bench.vvp: model/downconverter.sv rtl/sar.sv tb/sar_bench.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ model/downconverter.sv rtl/sar.sv tb/sar_bench.sv
+
 # reset test in Icarus
 sar-reset: build/rtl/sar_reset.vvp
 	vvp -n $<
@@ -25,6 +36,14 @@ sar-reset: build/rtl/sar_reset.vvp
 build/rtl/sar_reset.vvp: tb/sar_reset_tb.sv rtl/sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ tb/sar_reset_tb.sv rtl/sar.sv
+
+# SAR through the kit's stock OpenROAD flow, in build/flow
+sar-flow:
+	tclsh flow/sar_flow.tcl
+
+# picture of the routed SAR, from the last make sar-flow, at 5 pixels a micrometre to stay small
+sar-layout-png:
+	$(PYTHON_EXE) scripts/layout_png.py build/flow/results/ihp-sg13g2/sar/base/6_final.gds doc/sar_layout.png 5
 
 # ladder networks, written into cells/lna_networks.spice
 networks:
@@ -55,6 +74,10 @@ lo-sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) lo_sweep --corner ss_hot,ff_cold --out build/work/sweep -j 2 || echo "a row missed; the table shows where"
 	tclsh scripts/lo_sweep_table.tcl build/work/sweep/spec/lo_sweep doc/lo_sweep.rst
 
+# LO arriving 10 ns after reset release, on the transistors at tt
+late-lo: rtl layout
+	$(SIGNOFF) sim corners/late_lo.toml trim_late_lo --corner tt --out build/work/late_lo || echo "the row missed; the run's log shows where"
+
 # short benches at the crossed corners, and the channel where their sum comes near a limit
 CROSSINGS := corners/crossings.toml
 CROSSINGS_OUT := build/work/crossings
@@ -77,10 +100,10 @@ plots:
 # tests and sign-off
 test: pytest signoff
 
-pytest: rtl
+pytest: rtl model-rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model-rtl layout
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	for config in signoff/*.toml; do \

@@ -52,9 +52,15 @@ let s11_max_db = vecmax(s11_db)
 let p_mix = 0.5 * real(v(out_p) * conj(i(vmix_p)) + v(out_n) * conj(i(vmix_n)))
 let gain_db = 10 * log10(p_mix / (1 / (8 * 100)))
 let gain_75_db = gain_db[0]
+let gain_78_db = gain_db[6]
 let gain_82_db = gain_db[14]
+let gain_86_db = gain_db[22]
 let gain_90_db = gain_db[30]
 let s11_82_db = s11_db[14]
+
+* S11 curve for the datasheet
+set wr_vecnames
+wrdata lna_s11.txt s11_db
 
 * Two-port S-parameters with both ports at 100 ohm differential; the mixer input
 * stays at port 2 as part of the two-port, so mu covers the LNA as it is loaded.
@@ -79,7 +85,9 @@ let mu_min = vecmin(mu)
 echo "s11_max_db = $&ac1.s11_max_db"
 echo "s11_82_db = $&ac1.s11_82_db"
 echo "gain_75_db = $&ac1.gain_75_db"
+echo "gain_78_db = $&ac1.gain_78_db"
 echo "gain_82_db = $&ac1.gain_82_db"
+echo "gain_86_db = $&ac1.gain_86_db"
 echo "gain_90_db = $&ac1.gain_90_db"
 echo "mu_min = $&mu_min"
 .endc

@@ -1,34 +1,50 @@
 dhawband-downconverter LNA common-mode stability
-
-.include ../cells/mixer.spice
-
-* defaults for a run by hand
-.param vdd=3.3
-
-* supplies
-vcc vcc 0 {vdd}
-
-* bias currents
-iib_rf 0 ib_rf 200u
-rib_rf ib_rf 0 100k
-iib_lo 0 ib_lo 200u
-rib_lo ib_lo 0 100k
-xbias ib_rf ib_lo i_lna i_mix i_if i_lo i_dac i_det_main i_det_replica vcc 0 bias
-rdet_main vcc i_det_main 5k
-rdet_replica vcc i_det_replica 5k
+.include $ROOT/cells/mixer.spice
+.include $ROOT/benches/sources.inc
+.param code=8
 
 * common-mode kick at the RF input, 20 mV with a 20 ps edge on both sides
 vkick kick 0 pwl(0 0 50p 0 70p 20m)
 rrf_p kick rf_p 50
 rrf_n kick rf_n 50
 
-* LNA into the mixer, LO input terminated and IF loaded by the IF amplifier's input
+* LO input terminated, no LO
+rlo_p lo_in_p 0 50
+rlo_n lo_in_n 0 50
+
+* static code near the trimmed codes, through 1k
+vcode4 code4_src 0 {vdd_logic*floor(code/16)}
+vcode3 code3_src 0 {vdd_logic*(floor(code/8)-2*floor(code/16))}
+vcode2 code2_src 0 {vdd_logic*(floor(code/4)-2*floor(code/8))}
+vcode1 code1_src 0 {vdd_logic*(floor(code/2)-2*floor(code/4))}
+vcode0 code0_src 0 {vdd_logic*(code-2*floor(code/2))}
+rcode4 code4_src code4 1k
+rcode3 code3_src code3 1k
+rcode2 code2_src code2 1k
+rcode1 code1_src code1 1k
+rcode0 code0_src code0 1k
+
+* the channel's blocks and wire loads as in cells/downconverter.spice, with no SAR
+* The LO driver sets the quad's base impedance, which the common mode reaches.
+xbias ib_rf ib_lo i_lna i_mix i_if i_lo i_dac i_det_main i_det_replica vcc 0 bias
 xlna rf_p rf_n lna_p lna_n vcc 0 i_lna lna
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
-xmix lna_p lna_n lo_p lo_n quad_p quad_n if_p if_n vcc 0 i_mix mixer
-xif if_p if_n amp_p amp_n vcc 0 i_if if_amp
-ramp amp_p amp_n 200
+xmixer lna_p lna_n drive_p drive_n quad_p quad_n mix_p mix_n vcc 0 i_mix mixer
+xif_amp mix_p mix_n amp_p amp_n vcc 0 i_if if_amp
+xif_driver amp_p amp_n if_p if_n vcc 0 i_if if_driver
+xlo_driver lo_in_p lo_in_n lo_out_p lo_out_n drive_p drive_n tail vcc 0 i_lo lo_driver
+xlo_dac tail code4 code3 code2 code1 code0 vcc vdd_logic 0 i_dac lo_dac
+xdet_main quad_p quad_n det_main vcc 0 det_ref_n i_det_main peak_detector
+xdet_replica 0 0 det_replica vcc 0 det_ref_p i_det_replica peak_detector
+xw_lna_p lna_p 0 cparasitic c=8f
+xw_lna_n lna_n 0 cparasitic c=8f
+xw_drive_p drive_p 0 cparasitic c=10f
+xw_drive_n drive_n 0 cparasitic c=10f
+xw_mix_p mix_p 0 cparasitic c=6f
+xw_mix_n mix_n 0 cparasitic c=6f
+xw_amp_p amp_p 0 cparasitic c=6f
+xw_amp_n amp_n 0 cparasitic c=6f
+xw_tail tail 0 cparasitic c=15f
+rif if_p if_n 100
 
 .control
 save v(lna_p) v(lna_n)

@@ -36,8 +36,20 @@ noise v(out_p, out_n) vsource lin 31 75g 90g
 setplot noise1
 let nf_db = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100))
 let nf_max_db = vecmax(nf_db)
+let nf_75_db = nf_db[0]
+let nf_78_db = nf_db[6]
 let nf_82_db = nf_db[14]
+let nf_86_db = nf_db[22]
+let nf_90_db = nf_db[30]
 echo "nf_max_db = $&nf_max_db"
+echo "nf_75_db = $&nf_75_db"
+echo "nf_78_db = $&nf_78_db"
 echo "nf_82_db = $&nf_82_db"
+echo "nf_86_db = $&nf_86_db"
+echo "nf_90_db = $&nf_90_db"
+
+* curve for the datasheet
+set wr_vecnames
+wrdata lna_nf.txt nf_db
 .endc
 .end

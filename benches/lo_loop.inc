@@ -7,8 +7,9 @@
 xbias ib_rf ib_lo i_lna i_mix i_if i_lo i_dac i_det_main i_det_replica vcc 0 bias
 
 * LO source, -3 dBm available from 100 ohm differential
-vlo_p lo_src_p 0 sin(0 0.3162 65g {lo_start})
-vlo_n lo_src_n 0 sin(0 -0.3162 65g {lo_start})
+.param lo_amp=0.3162
+vlo_p lo_src_p 0 sin(0 {lo_amp} 65g {lo_start})
+vlo_n lo_src_n 0 sin(0 {-lo_amp} 65g {lo_start})
 rlo_p lo_src_p lo_in_p 50
 rlo_n lo_src_n lo_in_n 50
 

@@ -68,5 +68,23 @@ else
   let done_clocks = 99
 end
 echo "done_clocks = $&done_clocks"
+
+* record for the datasheet, one point each 20 ps
+* The hold nodes ripple by a few mV at twice the LO frequency, which this spacing aliases.
+let record_gap = v(det_main) - v(det_replica)
+let record_code = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / v(vdd_logic)
+let record_done = v(done) / v(vdd_logic)
+set trim_plot = $curplot
+setplot new
+let time = 20p * vector(1226)
+settype time time
+setscale time
+let gap_mv = 1000 * interpolate({$trim_plot}.record_gap)
+let code = floor(interpolate({$trim_plot}.record_code) + 0.5)
+let done = floor(interpolate({$trim_plot}.record_done) + 0.5)
+set wr_singlescale
+set wr_vecnames
+set numdgt = 6
+wrdata trim_record.txt gap_mv code done
 .endc
 .end

@@ -44,10 +44,11 @@ proc check_window {path times start stop} {
     }
 }
 
-# amplitude of one frequency over a window
+# complex peak amplitude of one frequency over a window
 # Trapezoids on the simulator's own time points, clipped to the window edges,
-# so a non-uniform step needs no resampling.
-proc amplitude {frequency times values start stop} {
+# so a non-uniform step needs no resampling. The record is read as
+# re cos(wt) - im sin(wt), so two records' phasors compare in phase.
+proc phasor {frequency times values start stop} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set cosine 0.0
     set sine 0.0
@@ -68,7 +69,13 @@ proc amplitude {frequency times values start stop} {
         set sine [expr {$sine + 0.5 * $width * ($fromValue * sin($omega * $from) + $toValue * sin($omega * $to))}]
     }
     set span [expr {$stop - $start}]
-    return [expr {2.0 / $span * hypot($cosine, $sine)}]
+    return [list [expr {2.0 / $span * $cosine}] [expr {-2.0 / $span * $sine}]]
+}
+
+# amplitude of one frequency over a window
+proc amplitude {frequency times values start stop} {
+    lassign [phasor $frequency $times $values $start $stop] real imaginary
+    return [expr {hypot($real, $imaginary)}]
 }
 
 # gain in dB of a peak amplitude into a load, against an available power in dBm

@@ -81,8 +81,14 @@ xrdamp2 tail2 damp2 gnd rsil w=4u l=5u
 xcdamp2 damp2 gnd cap_cmim w=36u l=36u
 
 * output networks into the mixer, about 65 ohm at the collector
-xout_p out2_p out_p vcc gnd gnd lna_output
-xout_n out2_n out_n vcc gnd gnd lna_output
+xout_p out2_p out_p vcc out_return gnd lna_output
+xout_n out2_n out_n vcc out_return gnd lna_output
+
+* output common-mode damper
+* The two inner shunt inductors meet here, so the differential signal sees a virtual
+* ground. With the LO driver on the quad, the output's common mode rang near 82 GHz at
+* ff_cold with a Q over 100 when they were grounded. About 15 ohm damps it.
+xrdamp_out out_return gnd gnd rsil w=4u l=7.5u
 
 * bias divider, 0.6 mA
 * vcc-referred taps near 2.8 V (cascode) and 1.85 V (bases), which keep the tail

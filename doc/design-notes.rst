@@ -469,3 +469,90 @@ Transconductor V_CE with bcs resistors
    the gap gives 0.624, 0.661 and 0.625 V. The tail keeps its V_CE at
    ss_cold, and every HBT keeps at least 0.61 V at every crossing. The cases are rows
    ``hbt_vce_min_fast_hot`` and ``crossed_corners`` ``hbt_vce_min_crossed``.
+
+Channel model and SAR flow
+--------------------------
+
+Common-mode ringing of the LNA output at ff_cold
+   The model's block runs showed 50 to 60 mV of common mode at 82 GHz on the
+   mixer's input at ff_cold, in a transient of the LNA, mixer and LO driver
+   wired as in the channel with no LO at all, and an AC dip of 3.5 dB at
+   82 GHz in the LNA's gain. A 20 mV common-mode kick in that wiring still
+   rang at 9 % of its first response after 1.5 ns at ff_cold (0.07 % at
+   tt). ``lna_cm`` had tied the mixer's LO port to 50 ohm a side, where the
+   same kick decays below 1e-6, so it never saw the LO driver's part in the
+   loop. The output ladder's two inner shunt inductors now meet at one node
+   with about 15 ohm of rsil to ground, which damps the common mode only
+   (decay 8e-7 at ff_cold), and ``lna_cm`` now wires the LNA, mixer, IF
+   chain, LO driver, DAC and detectors as the channel does. The LNA's gain
+   at ff_cold went from 17.7 to 21.3 dB at 82 GHz and from 20.8 to 21.1 dB
+   at 86 GHz, and S11 and the stability factor did not move in their
+   printed digits at ff_cold and ss_hot (``signoff sim`` of ``lna_ac``). Without the tail dampers the new bench
+   still reads 0.96 at ff_cold.
+
+SAR code later than the analog loop allows
+   The routed SAR (``make sar-flow``) sets its code 0.69 ns after the rising
+   edge at the slow corner, 0.43 ns at typical and 0.29 ns at fast, of which
+   0.33 ns is the flop alone at slow. The plan gives the DAC, the LO drive
+   and the detector 0.9 ns before the comparator fires on the falling edge,
+   so the code must be out 0.1 ns after the rising edge, and setup slack is
+   -0.586 ns. The settle bench at ss_hot with the code step moved later
+   left 1.30 mV of residue at 0.78 ns before the falling edge and 32.8 mV at
+   0.38 ns, against 0.5 mV. The transistor benches hide this because the
+   d_cosim bridges set the code 10 to 20 ps after the edge. Four flow
+   settings are recorded in ``doc/sar_flow.rst``. A decision, settling and
+   comparison fit in one 2 ns period (0.69 + 0.9 + about 0.2 ns), but not in
+   the half period before the falling edge, so the fix is the clock plan:
+   the comparator's clock delayed by about 0.6 ns in the clock buffer, with
+   the SDC and the trim benches' code delay to match. It is not built yet,
+   and ``sar_setup_slack`` stays open.
+
+Detector settling read at the 63 % point
+   The first model bench took the detector's time constant from the 63 %
+   point of its fall after a code step, 0.33 ns at tt. The hold node first
+   slews on its bleed current and then settles much faster, so that figure
+   left 5 % of a 16-to-8 step at the decision, and the model's trim at tt
+   ended at code 7 where the transistors end at code 8. ``model_lo.sp`` now
+   reads the residue one LO cycle long, 0.9 ns after a 31-to-16 step, and
+   the time constant is the one that leaves that residue (0.18 ns at tt).
+   The model then trims to code 8 at tt, as the transistor trim does.
+
+Power into the mixer at ff_cold
+   The mixer's gain took the power into its input from both sides' voltage
+   and current. At ff_cold the LNA's output carries 26 mV of common mode at
+   82 GHz in the transient, about half the differential tone, and the summed
+   power came out negative (``signoff sim signoff/downconverter.toml model
+   --corner ff_cold``). The gain now divides by the differential-mode power,
+   which the quad converts, and the tests hold a common mode on top of a
+   known differential power.
+
+LNA gain with the LO port at rest
+   With the LNA's gain from ``lna_ac`` (the mixer's LO port tied to 50 ohm a
+   side), the model read 32.68 dB at 82 GHz and ff_cold against 36.72 dB on
+   the transistors. The same LNA and mixer with the LO driver and DAC wired
+   as in the channel, in a transient with no LO, delivered 22.2 dB into the
+   mixer where the AC bench gave 17.7 dB. The quad drive's output sets the
+   quad's base impedance, which reaches the mixer's input through the
+   transconductor's collector. The LNA's gain is now an AC run inside
+   ``model_chain.sp``, in the channel's wiring at the model's trim code.
+
+Integer ratios in the parameter script
+   Tcl divides two integers as integers, so ``lo_scale 150 300`` gave 0 and
+   ``line_error`` rounded its result to whole steps. The tests found both,
+   and the procedures now divide in floating point.
+
+Comparator noise timing at ss_hot
+   The transient that times the StrongARM's integration stopped at 400 ps,
+   before its end point at 414 ps at ss_hot. It now runs for 1 ns.
+
+Bit-4 fault against the code-31 row
+   With bit 4 drawn at half its current, the swings at codes 0, 16 and 31
+   at ss_hot are 166.3, 255.5 and 415.0 mV (``signoff sim`` of
+   ``model_lo.sp`` with the fault's patch applied), and the model's line
+   through them gives 401.6 mV at code 31. The retuned quad drive leaves
+   code 31 at 487 mV on the transistors and 494 mV on the model, 87 mV over
+   the 400 mV row, so half of bit 4 cannot take it under. The design is
+   kept as it is. The fault stays on ``model_code31_swing`` as a listed
+   miss, and the same patch is also held against ``model_dac_line``, which
+   reads the line's distance from the swing at code 16 (3.3 steps with the
+   fault, 0.6 without, at ss_hot).

@@ -152,8 +152,10 @@ numbering continues from the table above.
      - serious
      - The SAR bench runs at tt from its own block runs, and the model bench
        runs the model's trim at every corner.
-     - *Not built yet* (the model, ``sar_bench``, and the project row on
-       ``model.trim_failures``).
+     - ``sar_bench`` at tt (37 checks around the model, on parameters from
+       its own block runs) and the project row ``model_trim`` on
+       ``model.trim_failures`` at every corner (trims at -3, -1, +1 and +3
+       sigma of comparator offset).
    * - 11
      - The drawn core was budgeted on gain alone. 10 fF on each IF net moves
        the ff_cold ripple from 4.39 to about 4.76 dB while the gain margin
@@ -172,8 +174,11 @@ numbering continues from the table above.
      - moderate
      - The model takes the LO's available power, and the swing is zero while
        the LO is absent.
-     - *Not built yet* (``sar_bench`` cases with the LO absent, late, and
-       arriving between the last decision and the check).
+     - ``sar_bench`` cases with the LO absent at reset release and switched
+       on before the first decision, after the second and fourth, between
+       the last decision and the check, and after a whole search. The
+       36 ns transistor run ``trim_late_lo`` left CI and is ``make late-lo``,
+       with its result in ``doc/datasheet.rst``.
    * - 13
      - The planted fault meant to move a model figure was caught only for the
        two largest DAC bits, because code 31 sits just 25 mV over its 400 mV
@@ -181,4 +186,9 @@ numbering continues from the table above.
      - moderate
      - The fault halves bit 4's current, and the model bench prints its own
        code-31 swing, held at ss_hot by a project row.
-     - *Not built yet* (the model and its fault).
+     - ``[[fault]]`` ``lo_dac_bit4_half_missing`` on ``model_code31_swing``
+       at ss_hot. It is not caught: the retuned quad drive leaves code 31 87
+       mV over the row, and with the fault the model's code-31 swing is
+       401.6 mV. The same patch is caught by the project row
+       ``model_dac_line`` (``lo_dac_bit4_half_missing_line``), which holds
+       the model's line within one step of the swings it is fitted to.

@@ -485,7 +485,7 @@ def cap_side_um(capacitance):
 
 
 def write_network(spec, elements, load_ohm, lines):
-    """One subcircuit from the synthesis source pin on, with the end shunt L on their own returns."""
+    """One subcircuit from the synthesis source pin on, with the shunt L on their own returns."""
     first, last = spec["pins"]
     series_count = sum(1 for element, _ in elements if element.startswith("series"))
     nodes = [first] + [f"n{k}" for k in range(1, series_count)] + [last]
@@ -501,7 +501,8 @@ def write_network(spec, elements, load_ohm, lines):
             position += 1
         else:
             a = nodes[position]
-            b = "gnd" if kind == "C" else {"in": "ret_in", "out": "ret_out"}.get(a, "gnd")
+            # An inner shunt L returns through ret_out, where the LNA damps the common mode.
+            b = "gnd" if kind == "C" else {"in": "ret_in"}.get(a, "ret_out")
         if kind == "L":
             lines.append(f"x{name} {a} {b} ind_q12 l={value * 1e12:.2f}p f0=82g")
         elif value >= MIN_CAP:
