@@ -61,7 +61,7 @@ channel: rtl layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --out $(WORK)
 
 # any bench at one corner: make bench BENCH=lna_ac CORNER=ss_hot
-bench: rtl layout
+bench: rtl model-rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(WORK)
 
 # operating-point tables at the headroom corners

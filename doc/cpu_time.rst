@@ -92,6 +92,42 @@ the channel's 19.5 ns figure is scaled from a 24.5 ns run.
      - 234 for the configuration's runs
      - gear, reltol 1e-4
 
+Benches added with the model and the SAR's flow were timed alone before they
+joined CI, each by ``/usr/bin/time`` or the shell's ``time`` around
+``signoff sim`` (or ``make``) on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU s of one run
+     - Contents
+   * - ``model``
+     - 4, and 2 more under its two faults (one at ss_hot each)
+     - about 430 (433 at ff_cold and ss_hot, from one run of both)
+     - ``lna_noise``, ``model_lo.sp`` (9 ns of LO path), ``comparator_noise.sp``,
+       two model trims in Icarus, ``model_chain.sp`` (AC and 3 ns) and
+       ``model_channel.sp`` (3 ns of the whole channel)
+   * - ``sar_bench``
+     - 1
+     - 176
+     - ``lna_noise``, ``model_lo.sp`` and ``comparator_noise.sp`` at tt, then
+       37 checks in Icarus
+   * - ``sar_flow``
+     - 1
+     - 227 (200 user, 27 system)
+     - the OpenROAD flow and two timing sessions
+   * - ``lna_cm``
+     - 4, and 4 more under its fault
+     - about 35
+     - now with the LO driver and IF chain wired as in the channel (14 s
+       before)
+   * - ``trim_late_lo``
+     - 0 (``make late-lo``)
+     - 873
+     - left CI, since ``sar_bench`` covers a late LO around the model
+
 The ``trim`` and ``trim_late_lo`` runs now release reset 0.5 ns after the
 start rather than 2 ns, and the channel ends 1.5 ns after ``done`` with its
 gain window (18.5 to 19.5 ns) rather than at 26 ns. Its five tone gains at tt
@@ -211,6 +247,11 @@ Whole CI
        minutes, did not run)
      - 341
      - 59 min
+   * - ``.ci/run`` of 4304c0b in a fresh clone, with the model, the SAR
+       bench and flow, and two faults on the model bench; one ``make
+       crossings`` channel run beside it for its first 25 minutes
+     - 391
+     - 76 min
 
 The first cut's four channel runs were stopped by their 90-minute time-out
 after about 1220 CPU seconds each, because the machine was shared. A whole
@@ -221,6 +262,13 @@ whole CI is about 344 CPU minutes, 118 % of the first cut, against the 40 %
 budget. Most of the rise is the trim at gear 2e-4 on the
 extracted core (about 14 CPU minutes a run at ss_cold and ff_cold), the two
 new configurations and the whole channel at gear 1e-4.
+
+The run of 4304c0b took 391 CPU minutes, 134 % of the first cut. Its faults
+took 24 minutes of wall time, because the sign-off tool runs them one corner
+after another, and five of them were model runs of about 7 CPU minutes: one
+for the code-31 row at ss_hot and four for the DAC-line row at every corner.
+That row now runs at ss_hot only, its worst corner, which saves three model
+runs.
 
 The budget is not met. Four settings were tried and recorded above: the
 trapezoidal rule on the trim (within 0.3 % and a fifth of the reference's

@@ -15,8 +15,8 @@ Every figure below names its source. *Schematic* means the transistor-level
 SPICE of ``cells/`` in ngspice with estimated wire loads, *model* the
 real-number model, and *extracted* a drawn and extracted layout. The Gilbert
 mixer core is drawn, and every channel figure is taken with its extracted
-netlist while the other blocks stay schematic. No model figure exists yet:
-the model is on the open list (``signoff/pending``).
+netlist while the other blocks stay schematic. The model's figures come from
+its own trim and equations, on parameters that the same run measured.
 
 Pins
 ----
@@ -89,7 +89,7 @@ Performance
 -----------
 
 The figures come from the CI run (``.ci/run``, which calls ``make test``) of
-commit 9cd1f47 in a fresh clone. *Extracted* marks runs of the whole channel
+commit 4304c0b in a fresh clone, except where a row names a make target. *Extracted* marks runs of the whole channel
 with the Gilbert core taken from its extracted layout. The LO-path benches
 load the LO driver with the mixer cell, so they too carry the extracted core.
 
@@ -103,27 +103,27 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - Source
    * - Conversion gain at 82 GHz, whole channel, SAR acting
      - at least 14 dB
-     - 30.7 dB
+     - 30.6 dB
      - 24.1 dB (ss_hot)
      - extracted
    * - Lowest conversion gain, 75 to 90 GHz
      - at least 14 dB
-     - 30.7 dB
+     - 30.6 dB
      - 23.6 dB (ss_hot, 90 GHz)
      - extracted
    * - Gain ripple, 75 to 90 GHz
      - at most 4 dB
-     - 0.86 dB
-     - 1.27 dB (ff_cold)
+     - 0.88 dB
+     - 1.23 dB (ff_cold)
      - extracted
    * - Differential S11, 75 to 90 GHz
      - at most -8 dB
-     - -13.4 dB
+     - -13.5 dB
      - -12.0 dB (ss_hot)
      - schematic LNA into the extracted core
    * - LNA noise figure, 75 to 90 GHz
      - at most 8.5 dB (7 dB at tt)
-     - 4.6 dB
+     - 4.5 dB
      - 6.4 dB (ss_hot)
      - schematic LNA into the extracted core, .noise
    * - LNA stability factor (Edwards-Sinsky), 1 to 200 GHz
@@ -131,17 +131,19 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - 1.21
      - 1.18 (ff_cold)
      - schematic LNA into the extracted core
-   * - LNA common-mode ringing, 2 ns after a kick
+   * - LNA common-mode ringing, 2 ns after a kick, LO driver wired as in
+       the channel
      - at most 0.1 of the first response
-     - 2e-7
-     - 3e-7 (ss_hot)
+     - 2e-6
+     - 3e-6 (ss_hot)
      - schematic LNA into the extracted core
    * - LO swing at the quad after trim, four seeds
      - 240 to 360 mV
      - 284 to 298 mV
      - 246 to 329 mV
      - schematic LO path, extracted core
-   * - LO swing with the LO starting 10 ns late
+   * - LO swing with the LO starting 10 ns late (``make late-lo``, no
+       mismatch sample, done at the 15th clock)
      - 240 to 360 mV
      - 290 mV
      -
@@ -163,7 +165,7 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - schematic LO path, extracted core
    * - Hold-node residue after a 16 to 8 step
      - at most 0.5 mV
-     - 0.08 mV, ``signoff sim`` on 9cd1f47's detector
+     - 0.08 mV, ``signoff sim`` on 9cd1f47's detector, which this tree keeps
      - 0.006 mV (ss_hot)
      - schematic LO path, extracted core
    * - Swing at DAC code 0 and 31
@@ -192,16 +194,54 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - 1.5 %
      - 4.2 % (ff_cold)
      - extracted
+   * - Model gain at 82 GHz against the whole channel at the model's code
+     - within 1 dB
+     - 30.37 against 30.58 dB (0.22 dB)
+     - 0.47 dB (ss_cold, 28.71 against 29.18 dB)
+     - model, extracted
+   * - Model trims failed at -3, -1, +1 and +3 sigma of comparator offset
+     - none
+     - 0
+     - 0
+     - model
+   * - Model's own swing at code 31
+     - at least 400 mV at ss_hot
+     - 568 mV
+     - 494 mV (ss_hot)
+     - model
+   * - Model's DAC line against the swings it is fitted to
+     - within 1 step
+     - 0.42 step
+     - 0.62 step (ss_hot)
+     - model
+   * - SAR bench around the model, failed checks
+     - none
+     - 0 of 37
+     -
+     - model and RTL
+   * - SAR route violations, OpenROAD on sg13g2_stdcell
+     - none
+     - 0
+     -
+     - routed layout
+   * - SAR setup slack, slow corner, 5 % derate
+     - at least 0
+     -
+     - -0.586 ns, open
+     - routed layout
+   * - SAR hold slack, fast corner, 5 % derate
+     - at least 0
+     -
+     - 0.124 ns
+     - routed layout
 
 The conversion gain includes the LNA (about 18 dB into the mixer at tt), the
 mixer and IF chain, and the IF low-pass. The SAR raised done at every corner
 of the whole channel, at codes 6 (ff_cold) to 14 (ss_hot). The per-device operating points
 are in ``operating_points.rst``, the swing of every DAC code in
-``lo_sweep.rst``, and the crossed corners of an earlier tree in
-``crossings.rst``. The
-comparator's noise is not estimated yet. ngspice has no periodic noise
-analysis and its devices are silent in transient, so the trim runs include
-mismatch but no noise.
+``lo_sweep.rst``, and the crossed corners in ``crossings.rst``. The trim
+runs include mismatch but no noise, because ngspice's devices are silent in
+transient. The comparator's noise is estimated under Channel model.
 
 Trim
 ----
@@ -305,13 +345,143 @@ ladder was re-synthesized for the extracted one, so the channel's gain and
 ripple have no schematic counterpart on this tree. The core gains above and
 the LNA's ladder are the figures that extraction moved.
 
+Channel model
+-------------
+
+``model/downconverter.sv`` is a timed real-number model of the channel for
+the imager's top-level simulations in Icarus. It reads the parameters of one
+corner from a file that the model bench writes from transistor runs at that
+corner, and it runs with the SAR's own RTL, which steps its DAC code clock by
+clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+     - Parameters, from runs at the same corner
+   * - Conversion gain
+     - G(f) = G_lna(f) + G_mix(f) in dB, linear in dB between the tones at
+       75, 78, 82, 86 and 90 GHz and flat outside them
+     - G_lna from an AC run of the LNA into the mixer, wired as in the
+       channel at the model's trim code. G_mix from a 3 ns transient of the
+       mixer and IF chain fed by that LNA, as IF power into 100 ohm over the
+       differential power into the mixer.
+   * - IF noise
+     - N_if = k T0 B F(f) G(f), T0 = 290 K
+     - F from ``lna_noise`` (.noise)
+   * - LO swing at the quad
+     - A = (A_0 + code A_lsb) s(P_lo), first order with time constant tau
+       after each change
+     - A_0 and A_lsb are the least-squares line through the swings at codes
+       0, 16 and 31. s is 1 at -3 dBm, read at -9 and -15 dBm, and 0 with no
+       LO. tau leaves the residue that the detector shows 0.9 ns after a
+       31-to-16 step (``model_lo.sp``).
+   * - Comparator decision
+     - cmp = (eta A/2 - V_th + V_os + v_n > 0) at each falling clock edge
+     - eta is the detector's rise over the single-ended peak where the rise
+       equals V_th. V_th is the detectors' idle gap. V_os is an input. v_n is
+       a seeded normal draw of the comparator's input-referred noise.
+
+The comparator's noise is an estimate. ngspice has no periodic noise
+analysis and its devices are silent in transient, so
+``benches/comparator_noise.sp`` freezes the comparator at the start of a
+decision (clock in the decision phase, the StrongARM pair's drains held at
+their precharge level) and integrates the .noise spectrum of the idle
+detectors, the preamplifier and the StrongARM pair over one integration
+time, referred to the comparator's input. It gives 0.28 mV rms at tt,
+0.33 mV at ss_hot and 0.24 mV at ff_cold. Through the detector's eta of
+about 0.5, 0.33 mV at the comparator is about 1.3 mV rms of swing, 0.45 %
+of 300 mV, against the trim budget's 4 % for offset at 3 sigma. The offset
+sigma is the preamplifier pair's design figure, 1.4 mV, and no mismatch run
+measures it for the model.
+
+To use the model, instantiate ``downconverter_model`` beside ``sar`` and
+give it a parameter file with ``+params=PATH`` (or the ``PARAMS``
+parameter). Every name of the file must be present once, and an unknown,
+repeated or non-numeric entry stops the simulation with ``$fatal``.
+
+.. code-block:: systemverilog
+
+   downconverter_model #(.SEED(1)) channel (
+       .rf_hz(rf_hz), .rf_dbm(rf_dbm), .lo_mw(lo_mw), .offset_mv(0.0),
+       .noise_bw_hz(15.0e9), .clk(clk), .code(code),
+       .if_hz(if_hz), .if_dbm(if_dbm), .if_noise_dbm(if_noise_dbm),
+       .swing_mv(swing_mv), .detector_mv(detector_mv), .cmp(cmp));
+   sar trim (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .done(done));
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_hz, rf_dbm
+     - in, real
+     - RF tone frequency and available power
+   * - lo_mw
+     - in, real
+     - LO available power in mW, 0 while no LO is present
+   * - offset_mv
+     - in, real
+     - comparator input offset
+   * - noise_bw_hz
+     - in, real
+     - IF noise bandwidth
+   * - clk, code
+     - in
+     - the SAR's clock and code
+   * - if_hz, if_dbm
+     - out, real
+     - IF tone, -200 dBm with no LO
+   * - if_noise_dbm
+     - out, real
+     - IF noise in noise_bw_hz
+   * - swing_mv, detector_mv
+     - out, real
+     - LO swing at the quad and the detector's rise
+   * - cmp
+     - out
+     - comparator decision, updated at each falling clock edge
+
+The bench ``model`` (``benches/model.tcl``) runs the block decks at each
+corner, writes ``downconverter.params`` into its run folder, trims with the
+model and the SAR, and compares the model's gain at 82 GHz with the whole
+channel's, run as transistors with the extracted core at the model's code for
+3 ns. ``sar_bench`` (``tb/sar_bench.sv``) checks the SAR around the model at
+tt: offsets of -3, 0 and +3 sigma, the swing's slope moved by 30 % either
+way, an LO switched on before the first decision, after the second and the
+fourth, between the last decision and the check, and after a whole search,
+and a reset in the middle of a search.
+
+SAR layout
+----------
+
+.. image:: sar_layout.png
+
+The SAR goes through the kit's stock OpenROAD flow on sg13g2_stdcell by
+``make sar-flow`` (``doc/sar_flow.rst``): 145 cells with 21 flops on a
+115 um square die, routed with no violation and with 0.124 ns of hold slack
+at the fast corner. Setup misses by 0.586 ns at the slow corner, because the
+routed SAR sets its code 0.69 ns after the rising edge while the clock plan
+leaves 0.1 ns before the DAC and detector need their 0.9 ns. That row is
+open.
+
 Plots
 -----
 
+Every plot is generated by ``make plots`` (``scripts/plots.py``) from
+sign-off's own run folders: the gain, noise figure, S11 and trim from the CI
+run of commit 4304c0b, and the swings from ``make lo-sweep`` with the LO path of that
+tree. The channel's gain is on the extracted core. The LNA's curves are its
+schematic into the extracted core. The trim is mismatch sample 1 at tt.
+
 .. image:: channel_gain.png
+
+.. image:: lna_nf.png
+
+.. image:: lna_s11.png
 
 .. image:: lo_sweep.png
 
-Both plots are generated by ``make plots`` (``scripts/plots.py``), the gains
-from the CI run of commit 9cd1f47 on the extracted core and the swings from
-``make lo-sweep`` with the extracted core as the load.
+.. image:: trim.png

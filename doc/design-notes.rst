@@ -554,5 +554,7 @@ Bit-4 fault against the code-31 row
    the 400 mV row, so half of bit 4 cannot take it under. The design is
    kept as it is. The fault stays on ``model_code31_swing`` as a listed
    miss, and the same patch is also held against ``model_dac_line``, which
-   reads the line's distance from the swing at code 16 (3.3 steps with the
-   fault, 0.6 without, at ss_hot).
+   reads the line's distance from the swing at code 16. In the CI run of
+   4304c0b the fault gave 401.56 mV at code 31 on the model and a line
+   error of 3.26 to 3.29 steps at the four corners, against 0.11 to 0.62
+   without it.
