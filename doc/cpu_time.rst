@@ -252,6 +252,10 @@ Whole CI
        crossings`` channel run beside it for its first 25 minutes
      - 391
      - 76 min
+   * - ``.ci/run`` of f84aaa0 in a fresh clone, alone, with the DAC-line
+       row at ss_hot only
+     - 387
+     - 60 min
 
 The first cut's four channel runs were stopped by their 90-minute time-out
 after about 1220 CPU seconds each, because the machine was shared. A whole
@@ -268,7 +272,10 @@ took 24 minutes of wall time, because the sign-off tool runs them one corner
 after another, and five of them were model runs of about 7 CPU minutes: one
 for the code-31 row at ss_hot and four for the DAC-line row at every corner.
 That row now runs at ss_hot only, its worst corner, which saves three model
-runs.
+runs. The run of f84aaa0 took 387 CPU minutes (133 %) and 60 minutes, with
+7.6 minutes of faults. Its CPU time fell by less than the three model runs,
+because this machine's CPU seconds for one bench vary by 10 to 30 % with its
+load, and the earlier run had a crossings run beside it.
 
 The budget is not met. Four settings were tried and recorded above: the
 trapezoidal rule on the trim (within 0.3 % and a fifth of the reference's
