@@ -273,9 +273,10 @@ after another, and five of them were model runs of about 7 CPU minutes: one
 for the code-31 row at ss_hot and four for the DAC-line row at every corner.
 That row now runs at ss_hot only, its worst corner, which saves three model
 runs. The run of f84aaa0 took 387 CPU minutes (133 %) and 60 minutes, with
-7.6 minutes of faults. Its CPU time fell by less than the three model runs,
-because this machine's CPU seconds for one bench vary by 10 to 30 % with its
-load, and the earlier run had a crossings run beside it.
+7.6 minutes of faults. Its CPU time fell by less than three model runs. The
+two runs were not timed side by side, the earlier one had a crossings run
+beside it, and one bench's CPU seconds on this machine vary by 10 to 30 %
+with its load, so the difference between them is not resolved.
 
 The budget is not met. Four settings were tried and recorded above: the
 trapezoidal rule on the trim (within 0.3 % and a fifth of the reference's
