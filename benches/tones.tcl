@@ -40,8 +40,7 @@ set start $opt(from)
 set stop [expr {$opt(from) + $opt(span)}]
 set gains {}
 foreach path $opt(data) {
-    lassign [read_record $path] times values
-    check_window $path $times $start $stop
+    lassign [read_window $path $start $stop] times values
     set prefix ""
     if {[llength $opt(data)] > 1} {
         set prefix "[regsub -all {\W} [file rootname [file tail $path]] _]_"

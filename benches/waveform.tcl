@@ -44,6 +44,13 @@ proc check_window {path times start stop} {
     }
 }
 
+# read a record that must cover a window, as {times values}
+proc read_window {path start stop} {
+    lassign [read_record $path] times values
+    check_window $path $times $start $stop
+    return [list $times $values]
+}
+
 # complex peak amplitude of one frequency over a window
 # Trapezoids on the simulator's own time points, clipped to the window edges,
 # so a non-uniform step needs no resampling. The record is read as
