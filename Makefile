@@ -7,7 +7,7 @@ CONFIG := signoff/downconverter.toml
 CORNER ?= tt
 WORK ?= build/work/make
 
-.PHONY: all rtl model-rtl sar-reset sar-flow sar-layout-png networks layout layout-png channel bench op-tables lo-sweep late-lo crossings plots test pytest signoff clean
+.PHONY: all rtl model-rtl sar-reset sar-flow sar-layout-png networks layout layout-png channel bench op-tables lo-sweep late-lo crossings solver-study plots test pytest signoff clean
 
 all: rtl model-rtl layout
 
@@ -92,6 +92,18 @@ crossings: rtl layout
 	if [ -n "$$corners" ]; then $(SIGNOFF) sim $(CROSSINGS) channel --corner $$corners --out $(CROSSINGS_OUT)/channel -j 3 || echo "the channel missed a row; the table shows where"; fi
 	runs=$(CROSSINGS_OUT)/blocks/spec; [ -d $(CROSSINGS_OUT)/channel/spec ] && runs="$$runs $(CROSSINGS_OUT)/channel/spec"; \
 	tclsh scripts/crossings_table.tcl -runs "$$runs" -out doc/crossings.rst -notes corners/crossings_notes.rst
+
+# solver settings of the trim and the channel against a gear reltol 1e-5 reference
+# The trim's reference reruns, at each corner, the sample whose search passed nearest the trip.
+STUDY := build/work/study
+CHANNEL_TONES := '75e9 78e9 82e9 86e9 90e9'
+
+solver-study: rtl layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss_hot,ss_cold,ff_cold --out $(STUDY)/trim -j 6 || echo "a row missed; the table shows where"
+	tclsh scripts/solver_study.tcl -runs $(STUDY)/trim/spec/trim -out $(STUDY)/trim_reference -table doc/solver_study_trim.rst -jobs 4
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_hot --out $(STUDY)/channel -j 2 || echo "a row missed; the table shows where"
+	tclsh scripts/solver_study.tcl -runs $(STUDY)/channel/spec/channel -pick all -out $(STUDY)/channel_reference -table doc/solver_study_channel.rst -jobs 2 \
+		-post "tclsh $(CURDIR)/benches/tones.tcl -data \$$SIGNOFF_DIR/if_wave.txt -from 19.75e-9 -rf $(CHANNEL_TONES) -lowest gain_min_db"
 
 # datasheet plots, from a finished sign-off run and make lo-sweep
 plots:

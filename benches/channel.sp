@@ -49,30 +49,32 @@ xsar clk_logic rst_n cmp code4 code3 code2 code1 code0 done vdd_logic 0 sar_cosi
 
 .control
 save v(if_p) v(if_n) v(vcc) v(vdd_logic) vcc#branch vlogic#branch v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xdut.quad_p) v(xdut.quad_n)
-tran 0.4p 19.5n 0 0.4p
+* Gear at reltol 1e-4, the first cut's setting, held against a gear reltol 1e-5 reference
+option method=gear reltol=1e-4
+tran 0.4p 20.75n 0 0.4p
 
-* trim result, 0.75 clock after done
-meas tran code4_v find v(code4) at=18.5n
-meas tran code3_v find v(code3) at=18.5n
-meas tran code2_v find v(code2) at=18.5n
-meas tran code1_v find v(code1) at=18.5n
-meas tran code0_v find v(code0) at=18.5n
-meas tran done_v find v(done) at=18.5n
-meas tran logic_v find v(vdd_logic) at=18.5n
+* trim result, after done at the tenth edge
+meas tran code4_v find v(code4) at=20.7n
+meas tran code3_v find v(code3) at=20.7n
+meas tran code2_v find v(code2) at=20.7n
+meas tran code1_v find v(code1) at=20.7n
+meas tran code0_v find v(code0) at=20.7n
+meas tran done_v find v(done) at=20.7n
+meas tran logic_v find v(vdd_logic) at=20.7n
 let trim_code = floor((16*code4_v + 8*code3_v + 4*code2_v + 2*code1_v + code0_v)/logic_v + 0.5)
 let trim_done = floor(done_v/logic_v + 0.5)
 print trim_code trim_done
 
-* LO swing at the quad over the clock before the gain window
+* LO swing at the quad over the gain window
 let quad_diff = v(xdut.quad_p) - v(xdut.quad_n)
-meas tran quad_max max quad_diff from=17.5n to=18.5n
-meas tran quad_min min quad_diff from=17.5n to=18.5n
+meas tran quad_max max quad_diff from=19.75n to=20.75n
+meas tran quad_min min quad_diff from=19.75n to=20.75n
 let swing_mv = 1000*(quad_max - quad_min)/2
 print swing_mv
 
 * power after trim
 let supply_power = -(v(vcc)*vcc#branch + v(vdd_logic)*vlogic#branch)
-meas tran power_w avg supply_power from=18.5n to=19.5n
+meas tran power_w avg supply_power from=19.75n to=20.75n
 let power_mw = 1000*power_w
 print power_mw
 

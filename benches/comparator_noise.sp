@@ -10,7 +10,7 @@ Comparator input-referred noise
 * The estimate
 * ngspice has no periodic noise analysis, so this deck freezes the comparator at the start
 * of a decision. The clock sits in the decision phase with the StrongARM pair's drains held
-* at the precharge level, so the latch stays balanced and out of the small-signal path. The
+* at vdd_logic, so the latch stays balanced and out of the small-signal path. The
 * noise of the pair's differential drain current is weighted by the window of one integration
 * and referred to the input through the gain at low frequency. The detectors sit idle with
 * both bases at the replica's reference, the level at which the main detector trips. The
@@ -85,14 +85,21 @@ set pair_noise = $curplot
 
 * time the integration from the clock edge
 * It ends when the outputs have fallen 0.3 V, where the cross-coupled pMOS begin to conduct.
+* The strobe reaches clkb about 0.53 ns after the edge at ss_hot, so the run lasts 2 ns.
 alter rstart_1 1e12
 alter rstart_2 1e12
-tran 0.2p 1n 0 0.2p
+tran 0.2p 2n 0 0.2p
 let half_logic = v(vdd_logic)[0] / 2
 let fallen_level = v(vdd_logic)[0] - 0.3
 let out_level = (v(xcomparator.outp) + v(xcomparator.outn)) / 2
+let edge_time = -1
+let end_time = -1
 meas tran edge_time when v(clkb)=$&half_logic rise=1
 meas tran end_time when out_level=$&fallen_level fall=1
+if edge_time < 0 or end_time < edge_time
+  echo "the integration could not be timed"
+  quit 1
+end
 let integration = end_time - edge_time
 set integration_value = "$&integration"
 

@@ -11,6 +11,7 @@ set trimParameters [file join $work trim.params]
 set values [trim_parameters $work $corner $trimParameters]
 set trim [run_trim $trimBench $trimParameters [file join $work trim.log]]
 set code [expr {int([figure $trim trim_code "the model's trim"])}]
+if {[figure $trim nominal_failed "the model's trim"] != 0} {fail "the model's trim at zero offset ended outside the window or without done"}
 puts "model trim code $code at $corner"
 
 # LNA and mixer gains at that code
@@ -58,6 +59,7 @@ puts [format "swing_code31_mv = %.3f" [figure $final swing_code31_mv "the model"
 puts [format "dac_line_error_lsb = %.3f" $model_line_error_lsb]
 puts [format "trim_swing_mv = %.3f" [figure $final swing_mv "the model"]]
 puts [format "transistor_swing_mv = %.3f" [figure $channel swing_mv "the channel run"]]
-foreach name {swing_code0_mv swing_lsb_mv detector_eta threshold_mv settle_tau_ns noise_sigma_mv} {
+foreach name {swing_code0_mv swing_lsb_mv detector_eta threshold_mv settle_tau_ns noise_sigma_mv strobe_delay_ns code_delay_ns} {
     puts [format "param_%s = %.5g" $name [dict get $values $name]]
 }
+puts [format "settle_window_ns = %.5g" $model_settle_window_ns]

@@ -5,8 +5,9 @@ source [file join [file dirname [info script]] waveform.tcl]
 set model_tones {75e9 78e9 82e9 86e9 90e9}
 set model_lo_hz 65e9
 
-# offset sigma of the comparator's preamplifier pair, 32 um by 0.5 um (cells/comparator.spice)
-set model_offset_sigma_mv 1.4
+# offset sigma of the comparator's preamplifier pair, 16 um by 0.5 um (cells/comparator.spice),
+# scaled by gate area from 1.4 mV for 32 um by 0.5 um
+set model_offset_sigma_mv 2.0
 
 # the two lower LO levels of benches/model_lo.sp
 set model_lo_levels {-9 -15}
@@ -95,6 +96,32 @@ proc settle_tau {time step residue} {
     if {$residue >= $step} {fail "the residue $residue is no smaller than the step $step"}
     set residue [expr {max(double($residue), 1e-3 * $step)}]
     return [expr {$time / log($step / $residue)}]
+}
+
+# time from the code's arrival to the strobe, ns
+# The code arrives t_code after the rising edge and the strobe fires delta after
+# the falling edge, 1 ns later at 500 MHz. model_lo.sp reads the settled level
+# from 1.3 ns after its step, so a longer window has nothing to compare against.
+proc settle_window {strobeDelay codeDelay} {
+    set window [expr {1.0 + $strobeDelay - $codeDelay}]
+    if {$window <= 0} {fail "the code arrives $codeDelay ns after the edge, after the strobe at [expr {1.0 + $strobeDelay}] ns"}
+    if {$window > 1.2} {fail "the settle window of $window ns is longer than model_lo.sp can read"}
+    return $window
+}
+
+# strobe delay and code delay of the clock plan at the corner, as {delta t_code} in ns
+# delta is the comparator's own at this corner. t_code is the routed SAR's at the
+# Liberty corner that sar_timing.inc pairs with the corner's vdd_logic.
+proc clock_plan {work} {
+    set deck benches/comparator_timing.sp
+    if {![file readable $deck]} {fail "$deck is missing, so the strobe delay cannot be measured"}
+    set comparator [run_deck $deck [file join $work comparator_timing]]
+    set strobeDelay [figure $comparator delta_ns comparator_timing]
+    if {$strobeDelay < 0 || $strobeDelay >= 1.0} {fail "delta_ns $strobeDelay of comparator_timing is outside 0 to 1 ns"}
+    set sar [run_deck benches/sar_timing.sp [file join $work sar_timing]]
+    set codeDelay [figure $sar code_delay_ns sar_timing]
+    if {$codeDelay <= 0 || $codeDelay >= 2.0} {fail "code_delay_ns $codeDelay of sar_timing is outside 0 to 2 ns"}
+    return [list $strobeDelay $codeDelay]
 }
 
 # swing at a lower LO level over the swing at the reference level
@@ -196,11 +223,17 @@ proc run_deck {deck folder {parameters {}}} {
 # code that the model's trim finds, because the quad drive's operating point
 # sets the mixer's input.
 proc block_parameters {work} {
-    global model_tones model_lo_hz model_offset_sigma_mv model_lo_levels model_line_error_lsb
+    global model_tones model_lo_hz model_offset_sigma_mv model_lo_levels model_line_error_lsb model_settle_window_ns
     set values [dict create lo_hz $model_lo_hz]
     foreach frequency $model_tones index {0 1 2 3 4} {
         dict set values rf_hz_$index $frequency
     }
+
+    # clock plan
+    lassign [clock_plan $work] strobeDelay codeDelay
+    dict set values strobe_delay_ns $strobeDelay
+    dict set values code_delay_ns $codeDelay
+    set model_settle_window_ns [settle_window $strobeDelay $codeDelay]
 
     # LNA noise figure
     set noise [run_deck benches/lna_noise.sp [file join $work lna_noise]]
@@ -209,8 +242,8 @@ proc block_parameters {work} {
         dict set values lna_nf_db_$index [figure $noise nf_${tone}_db lna_noise]
     }
 
-    # LO swing against code, detector and LO level
-    set lo [run_deck benches/model_lo.sp [file join $work lo]]
+    # LO swing against code, detector, LO level and the residue at the strobe
+    set lo [run_deck benches/model_lo.sp [file join $work lo] [dict create settle_window ${model_settle_window_ns}n]]
     set swings {}
     set rises {}
     foreach code {0 16 31} {
@@ -229,7 +262,9 @@ proc block_parameters {work} {
         dict set values lo_low_dbm_$index $level
         dict set values lo_scale_$index [lo_scale [figure $lo swing_code31_minus[expr {-$level}]dbm_mv model_lo] $reference]
     }
-    dict set values settle_tau_ns [settle_tau 0.9 [figure $lo step_mv model_lo] [figure $lo residue_mv model_lo]]
+    set window [figure $lo settle_window_ns model_lo]
+    if {abs($window - $model_settle_window_ns) > 1e-4} {fail "model_lo read its residue $window ns after the step, not $model_settle_window_ns"}
+    dict set values settle_tau_ns [settle_tau $window [figure $lo step_mv model_lo] [figure $lo residue_mv model_lo]]
     dict set values detector_eta [trip_eta $swings $rises $threshold]
     dict set values threshold_mv $threshold
 

@@ -4,6 +4,9 @@ LO path parameters of the channel model
 
 .param lo_start=0
 
+* The bench sets settle_window, the code's arrival to the strobe, and gives no default.
+.csparam settle_window={settle_window}
+
 .include $ROOT/benches/lo_loop.inc
 
 * comparator held between decisions
@@ -39,13 +42,17 @@ meas tran max0 max quad from=4.8n to=5n
 meas tran min0 min quad from=4.8n to=5n
 meas tran gap0 avg gap from=4.8n to=5n
 
-* detector time constant that leaves the same residue at the decision, 0.9 ns after
-* the step from code 31 down to 16
+* residue at the strobe, settle_window after the step from code 31 down to 16
 * The hold node first slews on its bleed current and then settles faster, so the
-* 63 % point would overstate the residue at the decision.
-meas tran gap_decision avg gap from=2.9n to=2.9154n
+* 63 % point would overstate the residue at the strobe. The gap is averaged over
+* the LO cycle that ends at the strobe, as the settle bench reads it.
+let strobe = 2e-9 + settle_window
+let decision_from = strobe - 1/65e9
+meas tran gap_decision avg gap from=$&decision_from to=$&strobe
+let settle_window_ns = 1e9*settle_window
 let step_mv = 1000*abs(gap31 - gap16)
 let residue_mv = 1000*abs(gap_decision - gap16)
+echo "settle_window_ns = $&settle_window_ns"
 echo "step_mv = $&step_mv"
 echo "residue_mv = $&residue_mv"
 

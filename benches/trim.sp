@@ -20,13 +20,12 @@ rrst rst_src rst_n 50
 xsar clk rst_n cmp code4 code3 code2 code1 code0 done vdd_logic 0 sar_cosim
 
 .control
-save quad_p quad_n det_main det_replica det_ref_p det_ref_n vdd_logic done code4 code3 code2 code1 code0
+save quad_p quad_n det_main det_replica det_ref_p det_ref_n vdd_logic clkb done code4 code3 code2 code1 code0
 
-* Gear at reltol 2e-4 reads the swing within 1 % of a reltol 1e-5 reference in a third
-* of its CPU time. The trapezoidal rule stopped with 'timestep too small' in the LO
-* pass-through pair at ss_hot, and gear at 5e-4 read more than 1 % low.
-option method=gear reltol=2e-4
-tran 0.4p 24.5n 0 0.4p
+* The trapezoidal rule keeps the 65 GHz waveform that gear damps at coarse steps, and trtol 0.5
+* moves its steps off the 0.4 ps grid, where a step after a code update stopped it at reltol 5e-4.
+option method=trap reltol=5e-4 trtol=0.5
+tran 0.4p 21n 0 0.4p
 
 * comparator inputs at the operating point, before the LO reaches the detectors
 * Both detectors idle here, so any gap beyond the reference difference shifts the trip point.
@@ -37,30 +36,56 @@ meas tran ref_n_idle find v(det_ref_n) at=0
 let cm_gap_mv = 1000*((replica_idle - main_idle) - (ref_p_idle - ref_n_idle))
 echo "cm_gap_mv = $&cm_gap_mv"
 
-* swing 12 clocks after reset release, over the last 26 LO cycles
+* swing one clock after done at the tenth edge, over the last 26 LO cycles
 let quad = v(quad_p) - v(quad_n)
-meas tran quad_max max quad from=24.1n to=24.5n
-meas tran quad_min min quad from=24.1n to=24.5n
+meas tran quad_max max quad from=20.6n to=21n
+meas tran quad_min min quad from=20.6n to=21n
 let swing_mv = 1000*(quad_max - quad_min)/2
 echo "swing_mv = $&swing_mv"
 
 * final code and the comparator's input gap on it
-meas tran code4_end find v(code4) at=24.4n
-meas tran code3_end find v(code3) at=24.4n
-meas tran code2_end find v(code2) at=24.4n
-meas tran code1_end find v(code1) at=24.4n
-meas tran code0_end find v(code0) at=24.4n
-meas tran logic_end find v(vdd_logic) at=24.4n
+meas tran code4_end find v(code4) at=20.9n
+meas tran code3_end find v(code3) at=20.9n
+meas tran code2_end find v(code2) at=20.9n
+meas tran code1_end find v(code1) at=20.9n
+meas tran code0_end find v(code0) at=20.9n
+meas tran logic_end find v(vdd_logic) at=20.9n
 let code = floor((16*code4_end + 8*code3_end + 4*code2_end + 2*code1_end + code0_end)/logic_end + 0.5)
 echo "code = $&code"
 let gap = v(det_main) - v(det_replica)
-meas tran trip_gap avg gap from=24.1n to=24.5n
+meas tran trip_gap avg gap from=20.6n to=21n
 let trip_gap_mv = 1000*trip_gap
 echo "trip_gap_mv = $&trip_gap_mv"
 
+* comparator input at the five decisions' strobes, after the falling edges at 6 to 14 ns
+* The smallest magnitude tells how near the trip the search passed, for the solver study.
+let half_logic = logic_end/2
+let near_trip_mv = 1e6
+let strobe_from = 5.5n
+let strobes = 0
+repeat 5
+  let strobe_at = 0
+  meas tran strobe_at when v(clkb)=$&half_logic rise=1 td=$&strobe_from
+  if strobe_at > strobe_from
+    let strobes = strobes + 1
+  end
+  let gap_from = strobe_at - 1/65e9
+  meas tran gap_at avg gap from=$&gap_from to=$&strobe_at
+  let margin_mv = 1000*abs(gap_at)
+  if margin_mv < near_trip_mv
+    let near_trip_mv = margin_mv
+  end
+  let strobe_from = strobe_from + 2n
+end
+if strobes = 5
+  echo "near_trip_mv = $&near_trip_mv"
+else
+  echo "near_trip_mv not read: $&strobes of 5 strobes found"
+end
+
 * clock edges from reset release until done
 * Edge k after the release at 0.5 ns rises at 2k - 1 ns.
-meas tran done_end find v(done) at=24.4n
+meas tran done_end find v(done) at=20.9n
 if done_end > logic_end/2
   meas tran done_time when v(done)=0.6 rise=1
   let done_clocks = floor((done_time + 1n)/2n + 0.5)
@@ -76,7 +101,7 @@ let record_code = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)
 let record_done = v(done) / v(vdd_logic)
 set trim_plot = $curplot
 setplot new
-let time = 20p * vector(1226)
+let time = 20p * vector(1051)
 settype time time
 setscale time
 let gap_mv = 1000 * interpolate({$trim_plot}.record_gap)

@@ -22,40 +22,39 @@ xsar clk rst_n cmp code4 code3 code2 code1 code0 done vdd_logic 0 sar_cosim
 .control
 save quad_p quad_n det_main det_replica vdd_logic done code4 code3 code2 code1 code0
 
-* Gear at reltol 2e-4 reads the swing within 1 % of a reltol 1e-5 reference in a third
-* of its CPU time. The trapezoidal rule stopped with 'timestep too small' in the LO
-* pass-through pair at ss_hot, and gear at 5e-4 read more than 1 % low.
-option method=gear reltol=2e-4
-tran 0.4p 34.5n 0 0.4p
+* the trim bench's setting
+option method=trap reltol=5e-4 trtol=0.5
+tran 0.4p 35n 0 0.4p
 
-* swing 12 clocks after the LO appears, over the last 26 LO cycles
+* swing one clock after done, over the last 26 LO cycles
 let quad = v(quad_p) - v(quad_n)
-meas tran quad_max max quad from=34.1n to=34.5n
-meas tran quad_min min quad from=34.1n to=34.5n
+meas tran quad_max max quad from=34.6n to=35n
+meas tran quad_min min quad from=34.6n to=35n
 let swing_mv = 1000*(quad_max - quad_min)/2
 echo "swing_mv = $&swing_mv"
 
 * final code and the comparator's input gap on it
-meas tran code4_end find v(code4) at=34.4n
-meas tran code3_end find v(code3) at=34.4n
-meas tran code2_end find v(code2) at=34.4n
-meas tran code1_end find v(code1) at=34.4n
-meas tran code0_end find v(code0) at=34.4n
-meas tran logic_end find v(vdd_logic) at=34.4n
+meas tran code4_end find v(code4) at=34.9n
+meas tran code3_end find v(code3) at=34.9n
+meas tran code2_end find v(code2) at=34.9n
+meas tran code1_end find v(code1) at=34.9n
+meas tran code0_end find v(code0) at=34.9n
+meas tran logic_end find v(vdd_logic) at=34.9n
 let code = floor((16*code4_end + 8*code3_end + 4*code2_end + 2*code1_end + code0_end)/logic_end + 0.5)
 echo "code = $&code"
 let gap = v(det_main) - v(det_replica)
-meas tran trip_gap avg gap from=34.1n to=34.5n
+meas tran trip_gap avg gap from=34.6n to=35n
 let trip_gap_mv = 1000*trip_gap
 echo "trip_gap_mv = $&trip_gap_mv"
 
-* the first search, run with no LO, must end without done and start again at code 16
-meas tran done_first find v(done) at=15.9n
-meas tran code4_restart find v(code4) at=15.9n
-meas tran code3_restart find v(code3) at=15.9n
-meas tran code2_restart find v(code2) at=15.9n
-meas tran code1_restart find v(code1) at=15.9n
-meas tran code0_restart find v(code0) at=15.9n
+* the first search, whose decisions mostly ran with no LO, must end without done at the
+* tenth edge and start again at code 16
+meas tran done_first find v(done) at=19.9n
+meas tran code4_restart find v(code4) at=19.9n
+meas tran code3_restart find v(code3) at=19.9n
+meas tran code2_restart find v(code2) at=19.9n
+meas tran code1_restart find v(code1) at=19.9n
+meas tran code0_restart find v(code0) at=19.9n
 let restart_code = floor((16*code4_restart + 8*code3_restart + 4*code2_restart + 2*code1_restart + code0_restart)/logic_end + 0.5)
 let first_done = floor(done_first/logic_end + 0.5)
 echo "first_done = $&first_done"
@@ -63,7 +62,7 @@ echo "restart_code = $&restart_code"
 
 * clock edges from reset release until done
 * Edge k after the release at 0.5 ns rises at 2k - 1 ns.
-meas tran done_end find v(done) at=34.4n
+meas tran done_end find v(done) at=34.9n
 if done_end > logic_end/2
   meas tran done_time when v(done)=0.6 rise=1
   let done_clocks = floor((done_time + 1n)/2n + 0.5)

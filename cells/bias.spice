@@ -6,7 +6,7 @@
 .subckt bias ib_rf ib_lo i_lna i_mix i_if i_lo i_dac i_det_main i_det_replica vcc gnd
 
 * rf reference
-* 4k in the collector keeps the diode's V_CE near 1 V under the two-V_BE helper
+* 3.6k in the collector keeps the diode's V_CE near 1 V under the two-V_BE helper
 xref_rf cref_rf brf eref_rf gnd npn13G2 Nx=1
 xrc_rf ib_rf cref_rf gnd rppd w=1u l=13.7u
 xre_rf eref_rf gnd gnd rppd w=1u l=1.67u
@@ -46,11 +46,16 @@ xr_dac blo i_dac gnd rppd w=2u l=1.37u
 xc_dac i_dac gnd cap_cmim w=54u l=54u
 
 * detector bleed pair
-* 100 uA each, adjacent 1x devices with equal degeneration for matched droop
-xdet_main i_det_main blo edet_main gnd npn13G2 Nx=1
-xre_det_main edet_main gnd gnd rppd w=1u l=3.8u
-xdet_replica i_det_replica blo edet_replica gnd npn13G2 Nx=1
-xre_det_replica edet_replica gnd gnd rppd w=1u l=3.8u
+* 200 uA each from two 100 uA units a side, adjacent 1x devices with equal degeneration for
+* matched droop, in the order main replica replica main
+xdet_main_a i_det_main blo edet_main_a gnd npn13G2 Nx=1
+xre_det_main_a edet_main_a gnd gnd rppd w=1u l=3.8u
+xdet_replica_a i_det_replica blo edet_replica_a gnd npn13G2 Nx=1
+xre_det_replica_a edet_replica_a gnd gnd rppd w=1u l=3.8u
+xdet_replica_b i_det_replica blo edet_replica_b gnd npn13G2 Nx=1
+xre_det_replica_b edet_replica_b gnd gnd rppd w=1u l=3.8u
+xdet_main_b i_det_main blo edet_main_b gnd npn13G2 Nx=1
+xre_det_main_b edet_main_b gnd gnd rppd w=1u l=3.8u
 
 * line wiring
 xw_rf brf gnd cparasitic c=20f

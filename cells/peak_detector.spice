@@ -16,19 +16,19 @@ xrb_p base_bias base_p gnd rppd w=1u l=11.4u
 xrb_n base_bias base_n gnd rppd w=1u l=11.4u
 
 * full-wave emitter followers
-* 1x units, so the 100 uA bleed stays near peak density only in the conduction pulses
+* 1x units, so the 200 uA bleed stays near peak density only in the conduction pulses
 xq_p col base_p out gnd npn13G2 Nx=1
 xq_n col base_n out gnd npn13G2 Nx=1
 
 * collector supply
-* 14k drops 1.4 V at the 100 uA average, so V_CE stays below 1.6 V at ff_cold
-xrc vcc col gnd rppd w=1u l=53.6u
+* 7k drops 1.4 V at the 200 uA average, so V_CE stays below 1.6 V at ff_cold
+xrc vcc col gnd rppd w=1u l=26.8u
 * 1 pF holds the collector through the conduction pulses
 xcc col gnd cap_cmim w=26u l=26u
 
 * hold node
-* 110 fF plus the comparator's 160 fF gate and the emitters make about 300 fF,
-* so the 100 uA bleed settles the node within 0.9 ns with wcs capacitors at 85 C
+* 110 fF plus the comparator's 80 fF gate and the emitters make about 220 fF, which the
+* 200 uA bleed slews at about 0.9 V/ns, so the node settles before the delayed strobe
 xch out gnd cap_cmim w=8.5u l=8.5u
 xwo out gnd cparasitic c=5f
 * 10 ohm link to the bleed sink, which sits in the bias block

@@ -72,10 +72,13 @@ Pins
 
 The SAR (``rtl/sar.sv``) has the ports clk, rst_n, cmp, code[4:0] and done.
 It synchronises rst_n in two flops, sets the MSB at the third clock edge after
-reset release, decides one bit per clock and checks the final code once more.
-done rises at the 9th edge. A search whose five decisions are all low (no LO
-at the quad) or whose final check is high (an LO that arrived part-way) starts
-again, and done stays low until a search ends cleanly.
+reset release and decides one bit per clock. At the eighth edge it sets the
+code two below the result, registers the comparator's check of that code at
+the ninth and returns to the result, and done rises at the tenth edge. A
+search whose five decisions are all low (no LO at the quad) or whose check is
+high (an LO that arrived part-way) starts again at the tenth edge, and done
+stays low until a search ends cleanly. The code then holds until rst_n is
+asserted again.
 
 Operating conditions
 --------------------
@@ -251,16 +254,33 @@ The LO drive at the quad is I_min + code x I_lsb of the DAC, with I_min of
 loads are 170 ohm with a 62 pH tank, which resonates near 65 GHz with the quad
 bases, the drawn core's wiring and the channel's drive wires. A 4.4 pF
 capacitor holds the DAC's bias line through a code step, and the hold node (a
-110 fF capacitor, about 300 fF with the comparator's gate) settles within
-0.9 ns. The main detector reads the quad through 100 fF and follows the larger
+110 fF capacitor, about 220 fF with the comparator's gate) is bled by 200 uA,
+so it settles before the delayed strobe. The main detector reads the quad through 100 fF and follows the larger
 single-ended peak, so its rise at 300 mV differential depends on the quad
 waveform's harmonics and moves from about 67 mV at ss_hot to 97 mV at ff_cold
 (``lo_codes``, schematic LO path, extracted core). The threshold
 det_ref_p - det_ref_n of 80 mV centres the trimmed swing in its window over
-the corners. The comparator is a continuous NMOS
-preamplifier ahead of a StrongARM and a NOR latch, fired on the falling clock
-edge. The code changes on the rising edge, and the SAR reads the latch on the
-next rising edge.
+the corners. The comparator is a two-stage continuous NMOS preamplifier
+(about 45 ps, so it follows the hold nodes) ahead of a StrongARM, whose
+decision drives cmp through a set-reset output stage with a keeper, so cmp
+holds between strobes.
+
+Clock plan
+----------
+
+One decision takes one 2 ns clock period. Times count from the rising edge of
+clk at the SAR's clock port (clk_logic). The SAR sets its code t_code after
+the edge. The clock buffer fires the comparator delta after the falling edge,
+so the DAC, the LO drive, the detectors and the preamplifier have
+1.0 + delta - t_code to settle. cmp is then valid t_dec later and must reach
+the SAR's flops, through one gate and their setup (t_in), before the next
+edge arrives at them through the SAR's clock tree (2.0 + L). ``flow/sar.sdc``
+holds the routed SAR to a code due at 0.70 ns and a cmp arriving at 1.85 ns,
+and ``comparator_timing`` holds cmp to 1.85 ns at every corner. Each analog
+corner is paired with a Liberty corner: ss_hot and ss_cold with slow, tt with
+typical and ff_cold with fast.
+
+CLOCK_PLAN_TABLE
 
 
 Drawn Gilbert core
@@ -375,13 +395,19 @@ clock.
        after each change
      - A_0 and A_lsb are the least-squares line through the swings at codes
        0, 16 and 31. s is 1 at -3 dBm, read at -9 and -15 dBm, and 0 with no
-       LO. tau leaves the residue that the detector shows 0.9 ns after a
-       31-to-16 step (``model_lo.sp``).
+       LO. tau leaves the residue that the detector shows at the strobe
+       after a 31-to-16 step, 1.0 + delta - t_code after the code
+       (``model_lo.sp``).
    * - Comparator decision
-     - cmp = (eta A/2 - V_th + V_os + v_n > 0) at each falling clock edge
+     - cmp = (eta A/2 - V_th + V_os + v_n > 0) at each strobe, delta after
+       the falling clock edge, with each new code applied t_code after the
+       rising edge
      - eta is the detector's rise over the single-ended peak where the rise
        equals V_th. V_th is the detectors' idle gap. V_os is an input. v_n is
-       a seeded normal draw of the comparator's input-referred noise.
+       a seeded normal draw of the comparator's input-referred noise. delta
+       is ``comparator_timing``'s strobe delay at the corner, and t_code the
+       routed SAR's clock-to-code time at the paired Liberty corner
+       (``benches/sar_timing.inc``).
 
 The comparator's noise is an estimate. ngspice has no periodic noise
 analysis and its devices are silent in transient, so
@@ -442,7 +468,7 @@ repeated or non-numeric entry stops the simulation with ``$fatal``.
      - LO swing at the quad and the detector's rise
    * - cmp
      - out
-     - comparator decision, updated at each falling clock edge
+     - comparator decision, updated at each strobe
 
 The bench ``model`` (``benches/model.tcl``) runs the block decks at each
 corner, writes ``downconverter.params`` into its run folder, trims with the
@@ -460,12 +486,11 @@ SAR layout
 .. image:: sar_layout.png
 
 The SAR goes through the kit's stock OpenROAD flow on sg13g2_stdcell by
-``make sar-flow`` (``doc/sar_flow.rst``): 145 cells with 21 flops on a
-115 um square die, routed with no violation and with 0.124 ns of hold slack
-at the fast corner. Setup misses by 0.586 ns at the slow corner, because the
-routed SAR sets its code 0.69 ns after the rising edge while the clock plan
-leaves 0.1 ns before the DAC and detector need their 0.9 ns. That row is
-open.
+``make sar-flow`` (``doc/sar_flow.rst``): 189 cells with 21 flops on a
+122 um square die, routed with no violation. Against the clock plan's
+constraints it has 0.0002 ns of setup slack at the slow corner and 0.1145 ns
+of hold slack at the fast corner. cmp reaches seven flops, each through one
+gate.
 
 Plots
 -----

@@ -504,8 +504,90 @@ SAR code later than the analog loop allows
    comparison fit in one 2 ns period (0.69 + 0.9 + about 0.2 ns), but not in
    the half period before the falling edge, so the fix is the clock plan:
    the comparator's clock delayed by about 0.6 ns in the clock buffer, with
-   the SDC and the trim benches' code delay to match. It is not built yet,
-   and ``sar_setup_slack`` stays open.
+   the SDC and the trim benches' code delay to match. That clock plan is
+   now built (next notes), and the routed SAR meets setup at the slow
+   corner.
+
+Comparator too slow for the delayed strobe
+   With the strobe delayed by about 0.55 ns at ss_hot, cmp must be valid at
+   the SAR 1.85 ns after the rising edge, which leaves the comparator 0.30
+   ns. The first cut took 0.73 ns for 0.5 mV at ss_hot. A wider StrongARM
+   with a driven cmp output brought it to 0.41 ns at ss_hot and 0.53 ns at
+   ss_cold (``signoff sim signoff/downconverter.toml comparator_timing``),
+   and widening it further changed nothing at ss_cold. At ss and 1.14 V the
+   preamplifier's outputs sat near 0.69 V, so the StrongARM's input pair ran
+   near threshold, which is slower at -20 C. A second preamplifier stage
+   (16 um by 0.25 um pair, about 2 kohm loads) lifts the StrongARM's input
+   common mode to about 0.85 V and the gain to 9.5 at ss_hot and 19 at
+   ss_cold, and the drain nodes of the input pair now reset through the
+   latch. The decision takes 0.295 ns at ss_hot and 0.315 ns at ss_cold,
+   where the latch's own devices sit at threshold and no sizing tried moved
+   it by more than 4 ps. cmp is valid 1.844 and 1.846 ns after the edge,
+   inside the 1.85 ns that ``flow/sar.sdc`` gives it, because the clock
+   buffer's delta is 19 ps shorter at ss_cold.
+
+Preamplifier too slow for the loop
+   The two-stage preamplifier of the note above decided every case of
+   ``comparator_timing``, whose inputs step by 0.5 mV 1.3 ns before the
+   strobe, but in the trim at ss_hot (mismatch sample 1) the first search
+   read code 16 low while the comparator's input gap had settled at
+   +5.5 mV. The code had stepped from 0 at 0.70 ns after the edge, and the
+   gap had come up from -54 mV. The first stage's 4 kohm loads against the
+   big input pair's drains and the second stage's gates gave a time
+   constant near 300 ps, so 0.5 ns after the gap crossed zero the first
+   stage's output was still 12 mV the wrong way (a transient of the trim
+   deck with the preamplifier's nodes saved). The whole trim at tt ended one
+   code lower than before for the same reason, and every ss_hot sample
+   restarted its search. In the loop the hold nodes move by tens of mV after
+   each code and reach their last 0.5 mV only at the strobe, so the
+   preamplifier may add almost no lag. Three changes followed. The
+   preamplifier's stages now have about 1 kohm loads at higher current, for
+   a time constant of about 45 ps in all and a gain of 2.6 (ss_hot) to 4.2
+   (ss_cold), and pMOS devices equalize the StrongARM's nodes on each
+   precharge, since at that gain the latch otherwise kept a memory of its
+   last decision. The first pair is 16 um by 0.5 um, half the gate on each
+   hold node, for an offset sigma of about 2 mV by area scaling (not
+   simulated). The slower decision (0.369 ns at ss_hot, 0.417 ns at ss_cold)
+   is paid for by a shorter delta (0.424 and 0.413 ns), so cmp is still
+   valid by 1.834 ns. ``comparator_timing`` now also steps its input from
+   50 mV the other way 0.35 ns before the strobe, through its 250 ohm
+   source, and counts those decisions.
+
+Hold node too slow for the shorter delta
+   With delta cut to about 0.42 ns at the slow corners, the code reaches
+   the DAC only about 0.72 ns before the strobe, and the hold nodes had
+   left 0.33 mV (ss_hot) and 0.40 mV (ss_cold) of residue after 0.86 ns
+   with the 100 uA bleed. The bleed is now 200 uA a side, from two 100 uA
+   units in the bias block. With the 14 kohm collector resistors kept, the
+   followers saturated and the settle run stopped at its initial point, so
+   they were halved to 7 kohm, which keeps their V_CE as it was. The swing at code 31 at
+   ss_hot moved from 491 to 490 mV (``signoff sim`` of ``lo_codes``).
+
+cmp deep in the SAR's logic
+   With cmp at 1.85 ns, synthesis put it five gates deep in front of
+   ``code[1]``, and setup slack at the slow corner was -0.713 ns. With one
+   gate before each of the seven flops that take cmp, written out as cells
+   for synthesis, every cmp path met, but a repair buffer between
+   ``code[4]``'s flop and its pin 80 um away left -0.138 ns. Pins placed
+   beside cmp and clk, with each code flop driving only its pin and one
+   buffer into the logic, gave 0.0002 ns (``make sar-flow``,
+   ``doc/sar_flow.rst``).
+
+Code step timed from the bench clock
+   The first settle bench on the clock plan stepped the code 0.70 ns after
+   the bench's clock edge, but the plan counts from the edge at the SAR's
+   port, which the clock buffer delays by about 0.1 ns. That gave the loop
+   0.1 ns more than the SAR does. The step now comes from a flop clocked at
+   the port, and the bench prints the code time it got.
+
+Settling at ff_cold against the slow code time
+   With the step at the SDC's due time (0.70 ns) at every corner, ff_cold
+   left about 1 mV of residue, because its delta is only 0.30 ns. The
+   fast corner's SAR sets its code 0.294 ns after the edge, so the slow
+   pairing's due time is not what ff_cold sees. The settle bench now steps
+   at the due time for the slow pairing (ss_hot, ss_cold) and at the routed
+   code time of the typical and fast Liberty for tt and ff_cold, as the
+   trim and channel benches' SAR does.
 
 Detector settling read at the 63 % point
    The first model bench took the detector's time constant from the 63 %

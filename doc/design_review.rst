@@ -192,3 +192,47 @@ numbering continues from the table above.
        401.6 mV. The same patch is caught by the project row
        ``model_dac_line`` (``lo_dac_bit4_half_missing_line``), which holds
        the model's line within one step of the swings it is fitted to.
+   * - 14
+     - The SAR's capture window was empty at the slow corner. The routed SAR
+       sets its code 0.686 ns after the edge at its clk port, the comparator
+       fired on the falling edge, and cmp then had to pass a multiplexer and
+       meet a flop's setup (0.37 to 0.45 ns, derated) before a capture edge
+       that the early-derated clock tree brings at 2.322 ns. The transistor
+       benches hid it, because their bridges set the code 20 ps after the
+       edge and read cmp at the clock pin.
+     - serious
+     - The clock plan: the comparator's strobe is delayed by delta in the
+       clock buffer, the comparator decides faster and drives cmp through
+       its own buffer, and ``flow/sar.sdc`` holds the SAR to the plan's code
+       due time and cmp arrival. The benches that run the SAR model the
+       routed SAR at their paired Liberty corner (``benches/sar_timing.inc``):
+       cmp is sampled at the early clock tree less the input path, and the
+       code reaches the DAC at the late clock-to-code time.
+     - ``sar_flow`` on the new SDC (rows ``sar_setup_slack``,
+       ``sar_hold_slack``, ``sar_route``); ``comparator_timing`` at every
+       corner (project row ``comparator_cmp_valid``); ``settle`` at every
+       corner with its step at the due time (row ``trim_residue``); ``trim``
+       and ``channel`` with the routed timing.
+   * - 17
+     - A late cmp could be read differently by two flops. cmp reached about
+       19 flops through the restart logic, so near the trip at the MSB a late
+       edge could clear code[4] while the all-low flag stayed clear, and at
+       the check done could rise while the search ran on.
+     - moderate
+     - cmp reaches seven flops (the five code bits, the result's low bit and
+       the check), each through one gate. The all-low restart is read from
+       the final code, and the check is registered before it decides done
+       or a restart, so done rises at the tenth edge.
+     - ``sar_reset`` and ``sar_bench`` in Icarus; ``sar_flow``'s setup slack,
+       which covers every path from cmp.
+   * - 18
+     - The clock buffer's inverters run faster at -20 C, so delta at ss_cold
+       is shorter while the code still arrives at the slow Liberty's time. A
+       single settle check held against one delta would pass at ss_hot and
+       miss at ss_cold.
+     - moderate
+     - Both inequalities of the clock plan are checked at each analog corner
+       with its own delta and decision time, and the residue row runs at
+       every corner.
+     - ``settle`` and ``comparator_timing`` at tt, ss_hot, ss_cold and
+       ff_cold (rows ``trim_residue`` and ``comparator_cmp_valid``).

@@ -18,6 +18,7 @@ export SAR_SDC = $(SAR_FLOW_DIR)/sar.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
 
@@ -32,9 +33,11 @@ export PLACE_DENSITY = 0.60
 # Pins on the left and right edges meet the ring's via stacks to the rails, where the
 # router spent minutes on one spacing violation. Top and bottom edges are clear.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+export IO_CONSTRAINTS = $(SAR_FLOW_DIR)/io.tcl
 
 # Flops drive the code pins directly, since the code is due early in the cycle.
 export DONT_BUFFER_PORTS = 1
+export PRE_GLOBAL_PLACE_TCL = $(SAR_FLOW_DIR)/isolate_code.tcl
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(SAR_FLOW_DIR)/make_tracks.tcl

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # SAR through the stock OpenROAD flow
 
-# tclsh flow/sar_flow.tcl runs the flow in build/flow and prints the figures, and with
-# -read ROUTE SLOW FAST it prints them from reports already written.
+# tclsh flow/sar_flow.tcl runs the flow in build/flow and prints the figures, with
+# -read ROUTE SLOW FAST it prints them from reports already written, and with
+# -record SLOW TYPICAL FAST it prints the clock plan's figures of each corner.
 
 # stop with a message and no figure
 proc fail {message} {
@@ -49,6 +50,40 @@ proc worst_slack {path corner side} {
     return [lindex $found 1]
 }
 
+# one clock plan figure from a corner's report, in ns or as a count
+proc record_figure {text path name} {
+    set found [regexp -all -line -inline "^$name (\\S*)\$" $text]
+    if {[llength $found] != 2 || ![finite [lindex $found 1]]} {
+        fail "$path has no single $name"
+    }
+    return [lindex $found 1]
+}
+
+# clock plan figures of each corner, printed once all of them are read
+proc record {slow typical fast} {
+    set names {{code delay late} {clock latency early} {clock latency late} {cmp path late} {cmp pins}}
+    set rows {}
+    foreach corner {slow typical fast} path [list $slow $typical $fast] {
+        set text [slurp $path "$corner timing report"]
+        if {![regexp -line {^corner (\S+)$} $text -> named] || $named ne $corner} {
+            fail "$path is not the $corner corner's report"
+        }
+        set row [list $corner]
+        foreach name $names {
+            lappend row [record_figure $text $path $name]
+        }
+        if {![string is digit -strict [lindex $row end]]} {
+            fail "$path has no single cmp pins"
+        }
+        lappend rows $row
+    }
+    set lines [list "corner t_code_ns L_early_ns L_late_ns t_in_ns cmp_pins"]
+    foreach row $rows {
+        lappend lines [join $row " "]
+    }
+    return [join $lines "\n"]
+}
+
 # print the three figures once all of them are read
 proc report {route slow fast} {
     set violations [route_violations $route]
@@ -60,16 +95,21 @@ proc report {route slow fast} {
 }
 
 # read existing reports only
-if {[lindex $argv 0] eq "-read"} {
+set usage "usage: sar_flow.tcl \[-read ROUTE_METRICS SLOW_REPORT FAST_REPORT | -record SLOW_REPORT TYPICAL_REPORT FAST_REPORT\]"
+if {[lindex $argv 0] in {-read -record}} {
     if {[llength $argv] != 4} {
-        puts stderr "usage: sar_flow.tcl \[-read ROUTE_METRICS SLOW_REPORT FAST_REPORT\]"
+        puts stderr $usage
         exit 1
     }
-    report {*}[lrange $argv 1 end]
+    if {[lindex $argv 0] eq "-read"} {
+        report {*}[lrange $argv 1 end]
+    } else {
+        puts [record {*}[lrange $argv 1 end]]
+    }
     exit 0
 }
 if {[llength $argv] != 0} {
-    puts stderr "usage: sar_flow.tcl \[-read ROUTE_METRICS SLOW_REPORT FAST_REPORT\]"
+    puts stderr $usage
     exit 1
 }
 if {![info exists ::env(FLOW_HOME)]} {
@@ -101,8 +141,8 @@ if {[catch {exec {*}$flow_make >& $log}]} {
 }
 
 # time the final layout at each corner alone, with that corner's Liberty only
-foreach corner {slow fast} {
-    set name [string toupper $corner]_LIB_FILES
+# The typical corner is timed for the clock plan's record only.
+foreach corner {slow typical fast} name {SLOW_LIB_FILES TYP_LIB_FILES FAST_LIB_FILES} {
     if {[catch {exec {*}$flow_make print-$name 2>@1} printed]
         || ![regexp -line "^$name: (\\S+)\$" $printed -> liberty]} {
         fail "the flow names no single Liberty file for the $corner corner"
@@ -118,5 +158,9 @@ foreach corner {slow fast} {
     }
 }
 
-# read and print the figures
-report [file join $logs 5_2_route.json] [file join $work timing_slow.rpt] [file join $work timing_fast.rpt]
+# write the clock plan's record, then read and print the figures
+set timing [lmap corner {slow typical fast} {file join $work timing_$corner.rpt}]
+set channel [open [file join $work timing_record.txt] w]
+puts $channel [record {*}$timing]
+close $channel
+report [file join $logs 5_2_route.json] [lindex $timing 0] [lindex $timing 2]

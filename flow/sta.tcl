@@ -31,13 +31,65 @@ foreach line [split $annotation "\n"] {
     }
 }
 
-# write the figures first, then the paths behind them
+# write the slacks first
 file delete $report
 set channel [open $report w]
 puts $channel "corner $::env(SAR_CORNER)"
 close $channel
 report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report
+
+# ns from the timer's seconds
+proc in_ns {seconds} {
+    return [format %.4f [sta::time_sta_ui $seconds]]
+}
+
+# clock tree latency to the flops, early from setup checks and late from hold checks
+set early {}
+foreach path_end [find_timing_paths -path_delay max -group_path_count 1000 -endpoint_path_count 1] {
+    if {[$path_end is_check]} {lappend early [$path_end target_clk_delay]}
+}
+set late {}
+foreach path_end [find_timing_paths -path_delay min -group_path_count 1000 -endpoint_path_count 1] {
+    if {[$path_end is_check]} {lappend late [$path_end target_clk_delay]}
+}
+
+# edge at clk to code at the pins, late
+set code {}
+foreach path_end [find_timing_paths -path_delay max -to [get_ports code*] -group_path_count 100 -endpoint_path_count 1] {
+    lappend code [$path_end data_arrival_time]
+}
+
+# cmp to a flop's D with its setup, counted from cmp's input delay
+set cmp_input [sta::time_ui_sta $::cmp_arrival]
+set cmp_path {}
+set cmp_pins 0
+foreach path_end [find_timing_paths -path_delay max -from [get_ports cmp] -group_path_count 100 -endpoint_path_count 1] {
+    if {![$path_end is_check]} continue
+    lappend cmp_path [expr {[$path_end data_arrival_time] - $cmp_input + [$path_end margin]}]
+    incr cmp_pins
+}
+
+# stop unless every clock plan figure has paths
+foreach {name values} [list early $early late $late code $code cmp $cmp_path] {
+    if {[llength $values] == 0} {
+        puts stderr "sta.tcl: no paths for the $name figure"
+        exit 1
+    }
+}
+
+# add the clock plan figures
+set channel [open $report a]
+puts $channel "clock latency early [in_ns [tcl::mathfunc::min {*}$early]]"
+puts $channel "clock latency late [in_ns [tcl::mathfunc::max {*}$late]]"
+puts $channel "code delay late [in_ns [tcl::mathfunc::max {*}$code]]"
+puts $channel "cmp path late [in_ns [tcl::mathfunc::max {*}$cmp_path]]"
+puts $channel "cmp pins $cmp_pins"
+close $channel
+
+# then the paths behind them
 check_setup -verbose >> $report
 report_checks -path_delay max -format full_clock_expanded -digits 4 >> $report
 report_checks -path_delay min -format full_clock_expanded -digits 4 >> $report
+report_checks -path_delay max -from [get_ports cmp] -format full_clock_expanded -digits 4 >> $report
+report_checks -path_delay max -to [get_ports code*] -format full_clock_expanded -digits 4 >> $report

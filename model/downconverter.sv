@@ -4,7 +4,9 @@
 // The LO input is its available power in mW, and zero (or less) means no LO.
 // With no LO nothing is converted, so the IF tone and the IF noise read
 // -200 dBm, which adds nothing to a power sum. Outside the five tones the gain
-// and noise figure stay at the nearest tone's value.
+// and noise figure stay at the nearest tone's value. The DAC takes a new code
+// code_delay_ns after the SAR sets it, and the comparator decides
+// strobe_delay_ns after each falling edge of clk, as the clock plan has them.
 module downconverter_model #(
     parameter string PARAMS    = "",    // parameter file, unless +params=PATH is given
     parameter int    SEED      = 1,     // comparator noise seed
@@ -29,7 +31,7 @@ module downconverter_model #(
     localparam real FLOOR_DBM = -200.0;
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real T0        = 290.0;
-    localparam int  COUNT     = 33;
+    localparam int  COUNT     = 35;
 
     // parameters of the corner
     real lo_hz;
@@ -46,6 +48,8 @@ module downconverter_model #(
     real threshold_mv;
     real noise_sigma_mv;
     real offset_sigma_mv;
+    real strobe_delay_ns;
+    real code_delay_ns;
 
     string parameter_file;
     bit   loaded = 1'b0;
@@ -56,6 +60,7 @@ module downconverter_model #(
     real  start_ns = 0.0;
     real  target_mv = 0.0;
     event retarget;
+    logic [4:0] dac_code;
 
     // tell blanks from text
     function automatic bit blank(byte character);
@@ -92,6 +97,8 @@ module downconverter_model #(
             30: return "threshold_mv";
             31: return "noise_sigma_mv";
             32: return "offset_sigma_mv";
+            33: return "strobe_delay_ns";
+            34: return "code_delay_ns";
             default: return "";
         endcase
     endfunction
@@ -177,6 +184,8 @@ module downconverter_model #(
         threshold_mv    = value_of("threshold_mv");
         noise_sigma_mv  = value_of("noise_sigma_mv");
         offset_sigma_mv = value_of("offset_sigma_mv");
+        strobe_delay_ns = value_of("strobe_delay_ns");
+        code_delay_ns   = value_of("code_delay_ns");
         level_1 = value_of("lo_low_dbm_1");
         level_2 = value_of("lo_low_dbm_2");
         scale_1 = value_of("lo_scale_1");
@@ -186,6 +195,8 @@ module downconverter_model #(
             $fatal(1, "model parameters: the two lower LO levels must differ and lie below lo_ref_dbm");
         if (settle_tau_ns < 0.0 || noise_sigma_mv < 0.0 || offset_sigma_mv < 0.0)
             $fatal(1, "model parameters: settle_tau_ns and the sigmas must not be negative");
+        if (strobe_delay_ns < 0.0 || code_delay_ns < 0.0)
+            $fatal(1, "model parameters: strobe_delay_ns and code_delay_ns must not be negative");
         // order the two lower points
         lo_upper_dbm = (level_1 > level_2) ? level_1 : level_2;
         lo_upper_db  = 20.0 * $log10((level_1 > level_2) ? scale_1 : scale_2);
@@ -261,13 +272,17 @@ module downconverter_model #(
         return target_mv + (start_mv - target_mv) * $exp(-elapsed / settle_tau_ns);
     endfunction
 
-    // retarget on code or LO
+    // apply the code t_code after the SAR sets it
+    // A transport delay, so a change closer than t_code to the last one is kept too.
+    always @(code or loaded) dac_code <= #(code_delay_ns) code;
+
+    // retarget on the applied code or LO
     // An unknown code leaves the target where it was, and the swing starts at zero.
-    always @(code or lo_mw or loaded)
-        if (loaded && !$isunknown(code)) begin
+    always @(dac_code or lo_mw or loaded)
+        if (loaded && !$isunknown(dac_code)) begin
             start_mv  = swing_now();
             start_ns  = $realtime;
-            target_mv = swing_target(code, lo_mw);
+            target_mv = swing_target(dac_code, lo_mw);
             -> retarget;
         end
 
@@ -291,11 +306,17 @@ module downconverter_model #(
         end
     end
 
-    // decide on the falling edge
+    // decide at the strobe, delta after the falling edge
+    // A strobe later than the next rising edge would hand the SAR the previous
+    // decision, so it stops the run.
     initial cmp = 1'b0;
     always @(negedge clk)
         if (loaded) begin
             real noise_mv;
+            #(strobe_delay_ns);
+            if (clk !== 1'b0)
+                $fatal(1, "model: the strobe, %.3f ns after the falling edge, came after the next rising edge",
+                       strobe_delay_ns);
             noise_mv = noise_sigma_mv * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
             cmp <= detector_eta * swing_now() / 2.0 - threshold_mv + offset_mv + noise_mv > 0.0;
         end

@@ -33,6 +33,7 @@ module model_trim;
     always #1 clk = ~clk;
 
     // one trim from reset release, read 12 clocks later
+    // Done rises at the tenth edge after release, so the swing is read after done.
     task automatic run_trim(input real sigmas, output int found, output real swing, output bit failed);
         offset_mv = sigmas * channel.offset_sigma_mv;
         rst_n = 1'b0;
@@ -57,9 +58,12 @@ module model_trim;
         wait (channel.loaded);
         lo_mw = 10.0 ** (channel.lo_ref_dbm / 10.0);
         $display("model parameters from %s", channel.parameter_file);
+        $display("strobe %.3f ns after the falling edge, code applied %.3f ns after the rising edge",
+                 channel.strobe_delay_ns, channel.code_delay_ns);
 
         // trim at zero offset
         run_trim(0.0, trim_code, trim_swing_mv, failed);
+        $display("nominal_failed = %0d", failed);
 
         // trims across the offset spread
         foreach (sigmas[k]) begin

@@ -2,13 +2,15 @@
 `timescale 1ns / 1ps
 
 // Unit 0 runs at the corner's swing slope, units 1 and 2 at the slope moved by
-// +30 % and -30 %. Every case releases reset 0.3 ns after a rising edge, so the
-// n-th decision falls 6.7 + 2 (n - 1) ns after the release.
+// +30 % and -30 %. Every case releases reset 0.3 ns after a rising edge, so edge k
+// after the release rises at 2k - 0.3 ns, and the comparator's strobe for the
+// decision that edge k takes fires at 2k - 1.3 ns plus the model's strobe delay.
 module sar_bench;
 
-    localparam real LOW_MV   = 240.0;
-    localparam real HIGH_MV  = 360.0;
-    localparam real CHECK_NS = 24.0;
+    localparam real LOW_MV    = 240.0;
+    localparam real HIGH_MV   = 360.0;
+    localparam real CHECK_NS  = 24.0;
+    localparam real SEARCH_NS = 14.0;
 
     logic       clk = 1'b0;
     logic       rst_n [0:2];
@@ -20,6 +22,8 @@ module sar_bench;
     real        swing_mv [0:2];
     real        if_hz [0:2], if_dbm [0:2], if_noise_dbm [0:2], detector_mv [0:2];
     int         searches [0:2];
+    int         edges [0:2];
+    int         done_edge [0:2];
     real        rf_hz = 82.0e9;
     real        rf_dbm = -50.0;
     real        noise_bw_hz = 1.0;
@@ -45,6 +49,10 @@ module sar_bench;
             if (previous == 5'd16 && (code[i] == 5'd8 || code[i] == 5'd24)) searches[i]++;
             previous = code[i];
         end
+
+        // count edges since release, and note the one that raises done
+        always @(posedge clk) edges[i]++;
+        always @(posedge done[i]) done_edge[i] = edges[i];
     end
 
     // 500 MHz
@@ -66,14 +74,21 @@ module sar_bench;
         lo_mw[which]     = lo_present ? lo_ref_mw : 0.0;
         repeat (2) @(posedge clk);
         #0.3 rst_n[which] = 1'b1;
-        searches[which] = 0;
+        searches[which]  = 0;
+        edges[which]     = 0;
+        done_edge[which] = 0;
     endtask
 
-    // check done, window and searches
+    // check done, its edge, window and searches
+    // Done rises at the tenth edge after release, and each restart adds seven.
     task automatic check_trim(input string name, input int which, input int searches_wanted);
-        $display("%s: code %0d, swing %.2f mV, done %b, searches %0d (wanted %0d)",
-                 name, code[which], swing_mv[which], done[which], searches[which], searches_wanted);
+        int edge_wanted = 10 + 7 * (searches_wanted - 1);
+        $display("%s: code %0d, swing %.2f mV, done %b at edge %0d (wanted %0d), searches %0d (wanted %0d)",
+                 name, code[which], swing_mv[which], done[which], done_edge[which], edge_wanted,
+                 searches[which], searches_wanted);
         check(name, done[which] === 1'b1, "done is not high at the check");
+        check(name, done_edge[which] == edge_wanted,
+              $sformatf("done rose at edge %0d, %0d wanted", done_edge[which], edge_wanted));
         check(name, swing_mv[which] >= LOW_MV && swing_mv[which] <= HIGH_MV,
               $sformatf("swing %.2f mV outside %.0f to %.0f mV", swing_mv[which], LOW_MV, HIGH_MV));
         check(name, searches[which] == searches_wanted,
@@ -89,28 +104,34 @@ module sar_bench;
     endtask
 
     // switch the LO on late
-    // The LO comes half a nanosecond after the given number of decisions. Five low
-    // decisions restart the search, so a sixth is the next search's first. The k
-    // low decisions of the last search leave the code at least at floor_code. With
-    // every later decision high, the check two codes below that floor trips, and
-    // the search must restart, only when the trim code lies below it.
+    // The LO comes 0.2 ns after the strobe of the given number of decisions. A
+    // search decides at edges 4 to 8, checks at 9 and restarts at 10 after five low
+    // decisions, so a sixth decision is taken at edge 11. The k low decisions of the
+    // last search leave the code at least at floor_code. With every later decision
+    // high, the check two codes below that floor trips, and the search must restart,
+    // only when the trim code lies below it. The swing is read 12 clocks after
+    // release plus seven clocks for each restart, after done.
     task automatic late_lo_case(input string name, input int decisions);
         int floor_code = 0;
         int searches_wanted;
+        int decision_edge;
+        real lo_ns;
         for (int k = 0; k < decisions % 5; k++) floor_code |= 16 >> k;
         searches_wanted = 1 + decisions / 5 + (reference_code < floor_code - 2);
+        decision_edge = decisions == 0 ? 3 : 3 + decisions + 2 * ((decisions - 1) / 5);
+        lo_ns = 2.0 * decision_edge - 1.3 + unit[0].channel.strobe_delay_ns + 0.2;
         release_reset(0, 0.0, 1'b0);
-        #(4.7 + 2.0 * decisions + 0.5) lo_mw[0] = lo_ref_mw;
-        #(CHECK_NS);
+        #(lo_ns) lo_mw[0] = lo_ref_mw;
+        #(CHECK_NS + SEARCH_NS * (searches_wanted - 1) - lo_ns);
         check_trim(name, 0, searches_wanted);
         rst_n[0] = 1'b0;
     endtask
 
     // reset mid-search, then trim again
-    // Reset comes between the second and third decisions.
+    // Reset comes half a nanosecond after the edge that takes the second decision.
     task automatic reset_case(input string name);
         release_reset(0, 0.0, 1'b1);
-        #(8.7 + 0.5) rst_n[0] = 1'b0;
+        #(9.7 + 0.5) rst_n[0] = 1'b0;
         $display("%s: reset at code %0d", name, code[0]);
         #0.5;
         check(name, code[0] === 5'd0, $sformatf("code %b just after reset, 0 wanted", code[0]));
@@ -119,7 +140,9 @@ module sar_bench;
         check(name, code[0] === 5'd0, $sformatf("code %b before the new trim, 0 wanted", code[0]));
         check(name, done[0] === 1'b0, $sformatf("done %b before the new trim, 0 wanted", done[0]));
         #0.3 rst_n[0] = 1'b1;
-        searches[0] = 0;
+        searches[0]  = 0;
+        edges[0]     = 0;
+        done_edge[0] = 0;
         #(CHECK_NS);
         check_trim(name, 0, 1);
         rst_n[0] = 1'b0;
@@ -135,6 +158,8 @@ module sar_bench;
         lo_ref_mw       = 10.0 ** (unit[0].channel.lo_ref_dbm / 10.0);
         offset_sigma_mv = unit[0].channel.offset_sigma_mv;
         $display("model parameters from %s", unit[0].channel.parameter_file);
+        $display("strobe %.3f ns after the falling edge, code applied %.3f ns after the rising edge",
+                 unit[0].channel.strobe_delay_ns, unit[0].channel.code_delay_ns);
 
         // comparator offsets
         trim_case("offset 0", 0, 0.0);

@@ -122,15 +122,45 @@ def test_lo_scale(probe):
 
 
 def test_settling(probe):
-    print("code step 0 to 12 and LO switched on, read one time constant later")
-    found = measure(probe, FLAT, "+lo_dbm=-3", "+code=0", "+step_code=12")
-    assert (found["swing_step_mv"] - 180) / 120 == pytest.approx(1 - math.exp(-1), abs=0.001)
-    assert found["swing_final_mv"] == pytest.approx(300, abs=0.01)
+    print("LO switched on, read one time constant later")
     found = measure(probe, FLAT, "+code=12", "+step_lo_dbm=-3")
     assert found["swing_step_mv"] / 300 == pytest.approx(1 - math.exp(-1), abs=0.001)
+    assert found["swing_final_mv"] == pytest.approx(300, abs=0.01)
+
+
+def test_code_reaches_swing_after_code_delay(probe, tmp_path):
+    print("code step 0 to 12: no move 5 ps before code_delay_ns (0.7 ns), one time constant after it 63 %")
+    found = measure(probe, FLAT, "+lo_dbm=-3", "+code=0", "+step_code=12", "+before_ns=0.695", "+after_ns=0.95")
+    assert found["swing_before_mv"] == pytest.approx(180, abs=0.01)
+    assert (found["swing_step_mv"] - 180) / 120 == pytest.approx(1 - math.exp(-1), abs=0.001)
+    assert found["swing_final_mv"] == pytest.approx(300, abs=0.01)
+    print("1.4 ns in the file: no move at 0.95 ns, 63 % one time constant after 1.4 ns")
+    slow = variant(tmp_path, replace("code_delay_ns", "1.4"))
+    found = measure(probe, slow, "+lo_dbm=-3", "+code=0", "+step_code=12", "+before_ns=0.95", "+after_ns=1.65")
+    assert found["swing_before_mv"] == pytest.approx(180, abs=0.01)
+    assert (found["swing_step_mv"] - 180) / 120 == pytest.approx(1 - math.exp(-1), abs=0.001)
 
 
 # comparator
+
+def test_decision_at_the_strobe(probe, tmp_path):
+    print("strobe 0.4 ns after the falling edge: an LO switched on 0.2 and 0.38 ns after it counts,")
+    print("one at 0.42 and 0.6 ns does not")
+    instant = variant(tmp_path, replace("settle_tau_ns", "0"))
+    for lo_ns, cmp in ((0.2, 1), (0.38, 1), (0.42, 0), (0.6, 0)):
+        found = measure(probe, instant, "+lo_dbm=-3", "+code=13", f"+strobe_lo_ns={lo_ns}")
+        assert found["cmp"] == cmp, lo_ns
+    print("strobe 0.1 ns in the file: an LO at 0.2 ns is too late")
+    early = variant(tmp_path, lambda lines: replace("strobe_delay_ns", "0.1")(replace("settle_tau_ns", "0")(lines)))
+    assert measure(probe, early, "+lo_dbm=-3", "+code=13", "+strobe_lo_ns=0.2")["cmp"] == 0
+
+
+def test_strobe_after_the_next_edge_stops(probe, tmp_path):
+    print("a strobe 1.2 ns after the falling edge, past the next rising edge, stops the run")
+    late = variant(tmp_path, replace("strobe_delay_ns", "1.2"))
+    done = run(probe, late, "+lo_dbm=-3", "+code=13", "+decisions=2")
+    assert done.returncode != 0 and "after the next rising edge" in done.stdout + done.stderr
+
 
 def test_comparator_sign(probe):
     print("detector 60 and 62 mV against a 61.3 mV threshold, offset of either sign")
@@ -185,22 +215,23 @@ def test_sar_with_model(probe):
 # SAR bench
 
 def test_sar_bench_passes(tmp_path):
-    print("SAR bench on round tt figures: every check passes")
+    print("SAR bench on round tt figures: every check passes, done at the tenth edge")
     done = run(build(tmp_path, ROOT / "tb" / "sar_bench.sv"), TYPICAL)
     assert done.returncode == 0, done.stdout + done.stderr
     found = figures(done.stdout)
-    assert found["checks"] == 37 and found["failures"] == 0, done.stdout
+    assert found["checks"] == 48 and found["failures"] == 0, done.stdout
+    assert "offset 0: code 12, swing 301.00 mV, done 1 at edge 10 (wanted 10)" in done.stdout
 
 
 def test_sar_bench_catches_lost_check(tmp_path):
     print("SAR without its check two codes below: late-LO cases fail and stay counted")
-    text = SAR.read_text()
-    assert text.count("restart = cmp;") == 1
+    text, count = re.subn(r"\(\s*late\s*&&\s*code\s*!=\s*5'd0\s*\)", "1'b0", SAR.read_text())
+    assert count == 1
     lost = tmp_path / "sar.sv"
-    lost.write_text(text.replace("restart = cmp;", "restart = 1'b0;"))
+    lost.write_text(text)
     done = run(build(tmp_path, ROOT / "tb" / "sar_bench.sv", lost), TYPICAL)
     found = figures(done.stdout)
-    assert found["checks"] == 37 and found["failures"] >= 2, done.stdout
+    assert found["checks"] == 48 and found["failures"] >= 2, done.stdout
     assert "FAILED LO after the fourth decision: swing" in done.stdout
 
 
@@ -223,7 +254,8 @@ def test_no_file_given(probe):
     assert done.returncode != 0 and "+params=PATH" in done.stdout + done.stderr
 
 
-@pytest.mark.parametrize("name", ["lo_hz", "rf_hz_2", "mixer_gain_db_4", "lo_scale_2", "offset_sigma_mv"])
+@pytest.mark.parametrize("name", ["lo_hz", "rf_hz_2", "mixer_gain_db_4", "lo_scale_2", "offset_sigma_mv",
+                                  "strobe_delay_ns", "code_delay_ns"])
 def test_missing_name(probe, tmp_path, name):
     print(f"{name} missing")
     done = run(probe, variant(tmp_path, lambda lines: [line for line in lines if line.split()[:1] != [name]]))
@@ -241,6 +273,13 @@ def test_unknown_name(probe, tmp_path, name):
     print(f"unknown name {name}")
     done = run(probe, variant(tmp_path, lambda lines: lines + [f"{name} 1"]))
     assert done.returncode != 0 and "unknown name" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("name", ["strobe_delay_ns", "code_delay_ns"])
+def test_negative_delay(probe, tmp_path, name):
+    print(f"{name} below zero")
+    done = run(probe, variant(tmp_path, replace(name, "-0.1")))
+    assert done.returncode != 0 and "must not be negative" in done.stdout + done.stderr
 
 
 @pytest.mark.parametrize("value", ["1O", "10mV", "abc", "1e", "--1", ".", "nan", "1,5", "6.5e10x"])

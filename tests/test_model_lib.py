@@ -1,6 +1,7 @@
 """Parameter extraction of the channel model (benches/model_lib.tcl)."""
 
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -82,6 +83,40 @@ def test_settle_tau():
     assert fails("settle_tau 0.9 0 0.1")
     assert fails("settle_tau 0.9 50 50")
     assert fails("settle_tau -0.9 50 1")
+
+
+def test_settle_window():
+    print("code at 0.686 ns, strobe 0.5 ns after the falling edge: 0.814 ns to settle")
+    assert value("settle_window 0.5 0.686") == pytest.approx([0.814], abs=1e-9)
+    assert value("settle_window 0.06 0.288") == pytest.approx([0.772], abs=1e-9)
+    print("a code after the strobe, and a window past the deck's settled read, fail")
+    assert fails("settle_window 0.1 1.2")
+    assert fails("settle_window 0.5 0.2")
+
+
+def test_clock_plan_needs_the_comparator_deck(tmp_path):
+    print("with no comparator timing deck the clock plan fails and names it")
+    done = subprocess.run(["tclsh"], input=f"source {LIBRARY}\nclock_plan {tmp_path / 'work'}\n",
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0
+    assert "comparator_timing.sp is missing" in done.stderr
+
+
+@pytest.mark.parametrize("supply, delay", [(1.14, 0.700), (1.2, 0.441), (1.26, 0.294)])
+def test_sar_timing_follows_the_logic_supply(tmp_path, supply, delay):
+    print(f"sar_timing.sp at vdd_logic {supply} V gives the code {delay} ns after the edge")
+    header = tmp_path / "header.sp"
+    header.write_text(f"* corner with vdd_logic at {supply} V\n.param vdd=3.3\n.param vdd_logic={supply}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    script = (f"source {LIBRARY}\nset found [run_deck benches/sar_timing.sp {tmp_path / 'run'}]\n"
+              "puts \"[figure $found code_delay_ns] [figure $found vdd_logic_v]\"\n")
+    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, cwd=LIBRARY.parents[1], env=env)
+    assert done.returncode == 0, done.stdout + done.stderr
+    code_delay, logic_supply = (float(word) for word in done.stdout.splitlines()[-1].split())
+    assert code_delay == pytest.approx(delay, abs=1e-6)
+    assert logic_supply == pytest.approx(supply, abs=1e-9)
 
 
 def test_lo_scale():

@@ -13,11 +13,17 @@ CASE = ROOT / "tests" / "cases" / "sar_flow"
 
 # Each report holds a different value in every slot, so a swapped corner, side or sign shows
 KNOWN = ["route_violations = 3", "setup_slack_ns = -0.5864", "hold_slack_ns = 0.1239"]
+RECORD = [
+    "corner t_code_ns L_early_ns L_late_ns t_in_ns cmp_pins",
+    "slow 0.6912 0.3301 0.3650 0.4412 7",
+    "typical 0.4503 0.2105 0.2327 0.2810 8",
+    "fast 0.3004 0.1402 0.1551 0.1899 6",
+]
 
 
 @pytest.fixture
 def reports(tmp_path):
-    for name in ("route.json", "slow.rpt", "fast.rpt"):
+    for name in ("route.json", "slow.rpt", "typical.rpt", "fast.rpt"):
         shutil.copy(CASE / name, tmp_path / name)
     return tmp_path
 
@@ -28,6 +34,10 @@ def run(*arguments, env=None):
 
 def read(reports, route="route.json", slow="slow.rpt", fast="fast.rpt"):
     return run("-read", str(reports / route), str(reports / slow), str(reports / fast))
+
+
+def record(reports, slow="slow.rpt", typical="typical.rpt", fast="fast.rpt"):
+    return run("-record", str(reports / slow), str(reports / typical), str(reports / fast))
 
 
 def edit(reports, name, old, new):
@@ -102,7 +112,48 @@ def test_two_values_refused(reports, name, line, other, order):
     assert done.stdout == ""
 
 
-@pytest.mark.parametrize("arguments", [["-read"], ["-read", "a", "b"], ["-read", "a", "b", "c", "d"], ["extra"]])
+def test_record_known_answer(reports):
+    done = record(reports)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == RECORD
+
+
+@pytest.mark.parametrize("slow, typical, fast, message", [
+    ("typical.rpt", "slow.rpt", "fast.rpt", "is not the slow corner's report"),
+    ("slow.rpt", "fast.rpt", "typical.rpt", "is not the typical corner's report"),
+    ("slow.rpt", "typical.rpt", "slow.rpt", "is not the fast corner's report"),
+], ids=["slow and typical swapped", "typical and fast swapped", "slow given as fast"])
+def test_record_corners_swapped(reports, slow, typical, fast, message):
+    done = record(reports, slow, typical, fast)
+    assert done.returncode != 0 and message in done.stderr
+    assert done.stdout == ""
+
+
+def test_record_missing_report(reports):
+    (reports / "typical.rpt").unlink()
+    done = record(reports)
+    assert done.returncode != 0 and "no typical timing report at" in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("slow.rpt", "code delay late 0.6912\n", "", "no single code delay late"),
+    ("typical.rpt", "clock latency early 0.2105", "clock latency early 0.2105 ns", "no single clock latency early"),
+    ("fast.rpt", "clock latency late 0.1551", "clock latency late nan", "no single clock latency late"),
+    ("slow.rpt", "cmp path late 0.4412", "cmp path late 0.4412\ncmp path late 0.3000", "no single cmp path late"),
+    ("typical.rpt", "cmp pins 8", "cmp pins 7.5", "no single cmp pins"),
+    ("fast.rpt", "cmp pins 6\n", "", "no single cmp pins"),
+], ids=["code delay missing", "latency with unit", "latency garbled", "cmp path twice", "pins fraction",
+        "pins missing"])
+def test_record_garbled(reports, name, old, new, message):
+    edit(reports, name, old, new)
+    done = record(reports)
+    assert done.returncode != 0 and message in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("arguments", [["-read"], ["-read", "a", "b"], ["-read", "a", "b", "c", "d"], ["extra"],
+                                       ["-record", "a", "b"], ["-record", "a", "b", "c", "d"]])
 def test_wrong_arguments(arguments):
     done = run(*arguments)
     assert done.returncode != 0 and "usage" in done.stderr

@@ -2,7 +2,8 @@
 `timescale 1ns / 1fs
 
 // Inputs come as plusargs, +lo_dbm absent meaning no LO. With +sar the SAR
-// drives the code, otherwise +code does.
+// drives the code, with +strobe_lo_ns the LO comes on after a falling edge,
+// otherwise +code drives the code.
 module probe;
 
     logic       clk = 1'b0;
@@ -67,7 +68,7 @@ module probe;
         int  decisions = 1;
         int  highs = 0;
         tau = channel.settle_tau_ns;
-        #(40.0 * tau + 1.0);
+        #(40.0 * tau + channel.code_delay_ns + 1.0);
         $display("if_hz = %.6e", if_hz);
         $display("if_dbm = %.6f", if_dbm);
         $display("gain_db = %.6f", if_dbm - rf_dbm);
@@ -75,30 +76,54 @@ module probe;
         $display("swing_mv = %.6f", swing_mv);
         $display("detector_mv = %.6f", detector_mv);
 
-        // falling clock edges
+        // 2 ns clock cycles, cmp read just before each rising edge
         void'($value$plusargs("decisions=%d", decisions));
         repeat (decisions) begin
-            #0.5 clk = 1'b1;
-            #0.5 clk = 1'b0;
-            #0.1 highs += cmp;
+            clk = 1'b1;
+            #1 clk = 1'b0;
+            #0.99 highs += cmp;
+            #0.01;
         end
         $display("cmp = %0d", cmp);
         $display("cmp_high_fraction = %.6f", real'(highs) / decisions);
 
-        // step the code or the LO, read one time constant later
+        // step the code or the LO, read before_ns and after_ns later
+        // after_ns defaults to one time constant.
         if ($value$plusargs("step_code=%d", step_code) | $value$plusargs("step_lo_dbm=%f", step_dbm)) begin
+            real before_ns = -1.0;
+            real after_ns = tau;
+            void'($value$plusargs("before_ns=%f", before_ns));
+            void'($value$plusargs("after_ns=%f", after_ns));
             if ($test$plusargs("step_code=")) code = step_code;
             if ($test$plusargs("step_lo_dbm=")) lo_mw = dbm_to_mw(step_dbm);
-            #(tau);
+            if (before_ns >= 0.0) begin
+                #(before_ns);
+                $display("swing_before_mv = %.6f", swing_mv);
+                #(after_ns - before_ns);
+            end
+            else
+                #(after_ns);
             #1.0e-6;
             $display("swing_step_mv = %.6f", swing_mv);
-            #(40.0 * tau);
+            #(40.0 * tau + 2.0);
             $display("swing_final_mv = %.6f", swing_mv);
         end
     endtask
 
+    // LO on strobe_lo_ns after a falling edge, cmp read just before the next rising edge
+    task automatic run_strobe(input real lo_ns, input real lo_dbm);
+        lo_mw = 0.0;
+        #(40.0 * channel.settle_tau_ns + channel.code_delay_ns + 1.0);
+        clk = 1'b1;
+        #1 clk = 1'b0;
+        #(lo_ns) lo_mw = dbm_to_mw(lo_dbm);
+        #(0.99 - lo_ns);
+        $display("cmp = %0d", cmp);
+    endtask
+
     initial begin
         real lo_dbm;
+        real strobe_lo_ns;
         int  code_in;
         use_sar = $test$plusargs("sar");
         if ($value$plusargs("code=%d", code_in)) code = code_in;
@@ -108,8 +133,12 @@ module probe;
         void'($value$plusargs("offset_mv=%f", offset_mv));
         void'($value$plusargs("bw_hz=%f", noise_bw_hz));
         wait (channel.loaded);
-        if (use_sar) run_sar();
-        else         run_model();
+        if (use_sar)
+            run_sar();
+        else if ($value$plusargs("strobe_lo_ns=%f", strobe_lo_ns))
+            run_strobe(strobe_lo_ns, lo_dbm);
+        else
+            run_model();
         $finish;
     end
 
