@@ -1,7 +1,7 @@
 LO swing at the quad against DAC code
 .include $ROOT/cells/mixer.spice
 .include lo_path.inc
-.param code=0 det_ref=1.6
+.param code=0 det_ref=1.65
 
 .control
 save quad_p quad_n det_main det_replica

@@ -1,6 +1,6 @@
 * Bench sources and LO-out loads
 
-.param det_ref=1.6 threshold=0.080
+.param det_ref=1.65 threshold=0.080
 
 * supplies
 vcc vcc 0 {vdd}
@@ -13,6 +13,8 @@ iib_lo 0 ib_lo dc 200u
 rib_lo ib_lo 0 100k
 
 * detector references, 1k each
+* 1.65 V keeps the main detector's bleed sinks above 0.6 V of V_CE at ss_cold, since the
+* 200 uA followers sit 18 mV further below their bases than at 100 uA.
 * The detector reads the single-ended peaks, so its rise at 300 mV differential moves with the
 * quad waveform's harmonics from about 67 mV (ss_hot) to 97 mV (ff_cold). 80 mV centres the
 * trimmed swing in its 240 to 360 mV window over the corners.

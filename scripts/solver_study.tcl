@@ -171,7 +171,12 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "solver_study.tcl"} {
             }
         }
         set cpu [cpu_seconds [file join $target cpu.txt]]
-        set rows [compare [read_figures [file join $folder run.log]] [read_figures [file join $target run.log]]]
+        # a bench's post command writes its figures to post.log beside the simulator's log
+        set setting [read_figures [file join $folder run.log]]
+        if {[file exists [file join $folder post.log]]} {
+            set setting [dict merge $setting [read_figures [file join $folder post.log]]]
+        }
+        set rows [compare $setting [read_figures [file join $target run.log]]]
         if {[llength $rows] == 0} {fail "$name and its reference share no figure"}
         foreach row $rows {
             lassign $row figureName a b difference within
