@@ -100,9 +100,11 @@ CHANNEL_TONES := '75e9 78e9 82e9 86e9 90e9'
 
 solver-study: rtl layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss_hot,ss_cold,ff_cold --out $(STUDY)/trim -j 6 || echo "a row missed; the table shows where"
-	tclsh scripts/solver_study.tcl -runs $(STUDY)/trim/spec/trim -out $(STUDY)/trim_reference -table doc/solver_study_trim.rst -jobs 4
+	tclsh scripts/solver_study.tcl -runs $(STUDY)/trim/spec/trim -out $(STUDY)/trim_reference -table doc/solver_study_trim.rst -jobs 4 \
+		-figures 'swing_mv code done_clocks cm_gap_mv trip_gap_mv near_trip_mv'
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_hot --out $(STUDY)/channel -j 2 || echo "a row missed; the table shows where"
 	tclsh scripts/solver_study.tcl -runs $(STUDY)/channel/spec/channel -pick all -out $(STUDY)/channel_reference -table doc/solver_study_channel.rst -jobs 2 \
+		-figures 'gain_75_db gain_78_db gain_82_db gain_86_db gain_90_db ripple_db swing_mv trim_code power_mw' \
 		-post "tclsh $(CURDIR)/benches/tones.tcl -data \$$SIGNOFF_DIR/if_wave.txt -from 19.75e-9 -rf $(CHANNEL_TONES) -lowest gain_min_db"
 
 # datasheet plots, from a finished sign-off run and make lo-sweep

@@ -13,9 +13,9 @@ iib_lo 0 ib_lo dc 200u
 rib_lo ib_lo 0 100k
 xbias ib_rf ib_lo i_lna i_mix i_if i_lo i_dac i_det_main i_det_replica vcc 0 bias
 
-* park the detector bleed sinks near 0.9 V, the detectors are not part of this bench
-rdet_main vcc i_det_main 24k
-rdet_replica vcc i_det_replica 24k
+* park the detector bleed sinks (200 uA each) near 0.9 V, the detectors are not part of this bench
+rdet_main vcc i_det_main 12k
+rdet_replica vcc i_det_replica 12k
 
 * LO source, -3 dBm available from 100 ohm differential
 vlo_p lo_src_p 0 sin(0 0.3162 65g)

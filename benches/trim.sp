@@ -24,6 +24,8 @@ save quad_p quad_n det_main det_replica det_ref_p det_ref_n vdd_logic clkb done 
 
 * The trapezoidal rule keeps the 65 GHz waveform that gear damps at coarse steps, and trtol 0.5
 * moves its steps off the 0.4 ps grid, where a step after a code update stopped it at reltol 5e-4.
+* At each corner's sample nearest the trip it kept the code and the swing within 0.5 % of gear
+* at reltol 1e-5 (make solver-study).
 option method=trap reltol=5e-4 trtol=0.5
 tran 0.4p 21n 0 0.4p
 

@@ -286,3 +286,76 @@ at 75 GHz) and the KLU solver on the trim (3 % faster, within noise). What remai
 channel, the shorter runs, and the new configurations of the drawn core and
 the crossed corners. The open item ``ci_cpu_budget`` in ``signoff/pending``
 holds it.
+
+Clock plan
+----------
+
+The clock plan changed the long benches' simulated time and the trim's
+solver. The trim now ends one clock after done at the tenth edge (21 ns in
+place of 24.5 ns), and the channel's gain window moved after done (20.75 ns
+in place of 19.5 ns). ``settle`` runs at every corner (9 ns with a digital
+flop for the code step), and ``comparator_timing`` is new.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU s of one run at tt on this tree
+     - Setting
+   * - ``trim`` (21 ns)
+     - 16
+     - 445, two runs side by side (``signoff sim ... trim --corner tt
+       --samples 2 -j 2``), beside one other run
+     - trapezoidal, reltol 5e-4, trtol 0.5
+   * - ``channel`` (20.75 ns)
+     - 4
+     - 1709, beside about ten other runs
+     - gear, reltol 1e-4
+   * - ``settle`` (9 ns)
+     - 4, and 1 in ``crossed_corners``
+     - 180 to 370, beside other runs
+     - gear, reltol 1e-4
+   * - ``comparator_timing`` (19.3 ns of the clock buffer and comparator)
+     - 4
+     - 11 to 19, timed alone before it joined CI
+     - gear, reltol 1e-4, 5 ps step cap
+
+The trim and channel figures are not timed one after the other against
+ba19604 on an idle machine, so they are not a measured ratio, and the
+machine was shared by the solver study below while they ran.
+
+Solver settings against a reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make solver-study`` runs the trim at every corner and mismatch sample with
+its own setting, picks at each corner the sample whose search passed nearest
+the trip (the least ``near_trip_mv``, the comparator's input gap at a
+decision's strobe), and reruns that sample's deck at gear, reltol 1e-5. It
+does the same for the channel at tt and ss_hot. ``scripts/solver_study.tcl``
+writes the comparison tables below. A setting is kept when the swing stays
+within 1 % and every gain within 0.1 dB, and when none of the 16 trim runs
+stops.
+
+The study ran on commit 7d2419e, which differs from the final tree by the
+detector reference (1.6 V there, 1.65 V now). The trapezoidal rule at reltol
+5e-4 and trtol 0.5 ran all 16 trim samples to the end, with done at the
+tenth clock in every one, and CI has run the same setting on all 16 samples
+of the final tree since. Against the reference, at the sample nearest the
+trip at each corner (tt sample 1, ss_hot sample 2, ss_cold sample 2, ff_cold
+sample 3), it kept every code and done clock, and the swing within 0.49 %
+(ff_cold), 0.43 % (tt), 0.07 % (ss_hot) and 0.05 % (ss_cold). The two gaps
+that sit near zero, ``trip_gap_mv`` and ``near_trip_mv``, differ by up to
+0.44 mV, which the table marks outside the rule because each is judged
+against its own small size. That is under a tenth of one code's step at the
+detector (about 5 mV at ff_cold), and no code moved. Each reference took
+2020 to 2440 CPU seconds.
+
+.. include:: solver_study_trim.rst
+
+The channel kept gear at reltol 1e-4. Against the reference at tt it stays
+within 0.03 dB at every tone and in the ripple, and the trim code and swing
+agree. The reference took 3061 CPU seconds. The channel at ss_hot was not
+rerun against a reference on this tree.
+
+.. include:: solver_study_channel.rst

@@ -589,6 +589,16 @@ Settling at ff_cold against the slow code time
    code time of the typical and fast Liberty for tt and ff_cold, as the
    trim and channel benches' SAR does.
 
+Trim solver setting off near the trip
+   Gear at reltol 2e-4, the trim's setting in the CI of ba19604, ended
+   ss_hot sample 4 at code 15 and 328.0 mV, where gear at reltol 1e-5 ends
+   at code 14 and 317.8 mV. Gear damps the 65 GHz waveform at coarse steps,
+   and a sample whose search passes near the trip moves by a whole code.
+   The trim now runs the trapezoidal rule at reltol 5e-4 and trtol 0.5, and
+   ``make solver-study`` reruns each corner's sample nearest the trip at
+   reltol 1e-5: every code held and the swing stayed within 0.5 %
+   (``doc/cpu_time.rst``).
+
 Detector settling read at the 63 % point
    The first model bench took the detector's time constant from the 63 %
    point of its fall after a code step, 0.33 ns at tt. The hold node first
