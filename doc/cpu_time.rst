@@ -325,6 +325,17 @@ The trim and channel figures are not timed one after the other against
 ba19604 on an idle machine, so they are not a measured ratio, and the
 machine was shared by the solver study below while they ran.
 
+The rehearsal of ``.ci/run`` on a302e54 in a fresh clone took 384 CPU
+minutes and 73 minutes of wall time, with four trim references and one
+channel reference of the solver study running beside it for most of its
+first 45 minutes. It stopped after the channel's configuration, because
+``lo_pass`` still parked the detectors' bleed sinks for 100 uA, so the drawn
+core's configuration (about 3 CPU minutes) did not run in it. Against the
+391 and 387 CPU minutes of the last two whole runs, the shorter trim with the
+trapezoidal rule about paid for the longer channel, the settle bench at four
+corners and ``comparator_timing``. The budget is still not met, and
+``ci_cpu_budget`` stays open.
+
 Solver settings against a reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -55,8 +55,10 @@ Pins
      - 200 uA bias currents sunk into the chip
    * - det_ref_p, det_ref_n
      - input
-     - detector base biases, about 1.6 V through 1 kohm each. The trim
-       threshold is det_ref_p - det_ref_n, 80 mV.
+     - detector base biases, 1.65 V in common mode through 1 kohm each
+       (1.69 and 1.61 V). The trim threshold is det_ref_p - det_ref_n,
+       80 mV. Below about 1.62 V the main detector's bleed sinks fall under
+       0.6 V of V_CE at ss_cold.
    * - clk
      - input
      - 500 MHz clock, 0 to vdd_logic
@@ -91,8 +93,8 @@ mismatch runs draw four fixed seeds at each corner.
 Performance
 -----------
 
-The figures come from the CI run (``.ci/run``, which calls ``make test``) of
-commit 4304c0b in a fresh clone, except where a row names a make target. *Extracted* marks runs of the whole channel
+The figures come from a rehearsal of ``.ci/run`` (which calls ``make test``)
+on commit a302e54 in a fresh clone, except where a row names another run. *Extracted* marks runs of the whole channel
 with the Gilbert core taken from its extracted layout. The LO-path benches
 load the LO driver with the mixer cell, so they too carry the extracted core.
 
@@ -106,13 +108,13 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - Source
    * - Conversion gain at 82 GHz, whole channel, SAR acting
      - at least 14 dB
-     - 30.6 dB
-     - 24.1 dB (ss_hot)
+     - 30.7 dB
+     - 24.2 dB (ss_hot)
      - extracted
    * - Lowest conversion gain, 75 to 90 GHz
      - at least 14 dB
-     - 30.6 dB
-     - 23.6 dB (ss_hot, 90 GHz)
+     - 30.7 dB
+     - 23.7 dB (ss_hot, 90 GHz)
      - extracted
    * - Gain ripple, 75 to 90 GHz
      - at most 4 dB
@@ -121,7 +123,7 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - extracted
    * - Differential S11, 75 to 90 GHz
      - at most -8 dB
-     - -13.5 dB
+     - -13.4 dB
      - -12.0 dB (ss_hot)
      - schematic LNA into the extracted core
    * - LNA noise figure, 75 to 90 GHz
@@ -140,15 +142,15 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - 2e-6
      - 3e-6 (ss_hot)
      - schematic LNA into the extracted core
-   * - LO swing at the quad after trim, four seeds
+   * - LO swing at the quad one clock after done, four seeds
      - 240 to 360 mV
-     - 284 to 298 mV
-     - 246 to 329 mV
+     - 272 to 312 mV
+     - 241.5 mV (ff_cold) to 349.7 mV (ss_hot)
      - schematic LO path, extracted core
-   * - LO swing with the LO starting 10 ns late (``make late-lo``, no
-       mismatch sample, done at the 15th clock)
+   * - LO swing with the LO starting 10 ns late (``make late-lo`` on the
+       tree of a302e54, no mismatch sample, done at the 17th clock)
      - 240 to 360 mV
-     - 290 mV
+     - 299.9 mV
      -
      - schematic LO path, extracted core
    * - Input 1 dB compression at 82 GHz, code 16 held
@@ -156,51 +158,58 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - -32.9 dBm
      -
      - extracted
-   * - Clocks from reset release to the final code
+   * - Clocks from reset release to done
      - at most 12
-     - 9
-     - 9
+     - 10
+     - 10
      - schematic LO path, extracted core
    * - Detector idle gap beyond the threshold, four seeds
      - within 5 mV
-     - -0.6 to 4.0 mV
-     - 5.03 mV (ss_hot), open
+     - -3.5 to 6.5 mV
+     - 8.10 mV (ss_hot), open
      - schematic LO path, extracted core
-   * - Hold-node residue after a 16 to 8 step
+   * - Hold-node residue at the delayed strobe after a 16 to 8 step at the
+       code time
      - at most 0.5 mV
-     - 0.08 mV, ``signoff sim`` on 9cd1f47's detector, which this tree keeps
-     - 0.006 mV (ss_hot)
+     - 0.30 mV
+     - 0.49 mV (ss_cold)
      - schematic LO path, extracted core
    * - Swing at DAC code 0 and 31
      - at most 240 mV at ff_cold, at least 400 mV at ss_hot
      -
-     - 183 mV and 491 mV
+     - 184 mV and 490 mV
      - schematic LO path, extracted core
    * - LO pass-through gain at 65 GHz, worse of codes 0 and 31
+       (``signoff sim`` of ``lo_pass`` on af0bca9)
      - at least 3 dB
      - 6.1 dB
      - 4.1 dB (ss_hot)
      - schematic LO path, extracted core
    * - Power, both rails, after trim
      - at most 290 mW
-     - 220 mW
+     - 222 mW
      -
      - extracted
    * - Highest and lowest HBT V_CE
      - at most 1.6 V at ff_cold, at least 0.6 V at ss_cold and at ff_cold
        moved to 85 C and 3.135 V
      -
-     - 1.46 V and 0.60 V
+     - 1.46 V and 0.63 V
      - extracted, operating point
    * - Bias line overshoot after a 10 % current step
      - at most 10 %
      - 1.5 %
      - 4.2 % (ff_cold)
      - extracted
+   * - cmp valid after the clock edge at the SAR's port, 0.5 mV input
+     - at most 1.85 ns, the cmp arrival of ``flow/sar.sdc``
+     - 1.553 ns
+     - 1.840 ns (ss_cold)
+     - schematic
    * - Model gain at 82 GHz against the whole channel at the model's code
      - within 1 dB
-     - 30.37 against 30.58 dB (0.22 dB)
-     - 0.47 dB (ss_cold, 28.71 against 29.18 dB)
+     - 30.45 against 30.67 dB (0.22 dB)
+     - 0.49 dB (ss_cold, 28.82 against 29.31 dB)
      - model, extracted
    * - Model trims failed at -3, -1, +1 and +3 sigma of comparator offset
      - none
@@ -210,16 +219,16 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
    * - Model's own swing at code 31
      - at least 400 mV at ss_hot
      - 568 mV
-     - 494 mV (ss_hot)
+     - 493 mV (ss_hot)
      - model
    * - Model's DAC line against the swings it is fitted to
      - within 1 step
-     - 0.42 step
-     - 0.62 step (ss_hot)
+     - 0.43 step
+     - 0.61 step (ss_hot)
      - model
    * - SAR bench around the model, failed checks
      - none
-     - 0 of 37
+     - 0 of 48
      -
      - model and RTL
    * - SAR route violations, OpenROAD on sg13g2_stdcell
@@ -230,17 +239,17 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
    * - SAR setup slack, slow corner, 5 % derate
      - at least 0
      -
-     - -0.586 ns, open
+     - 0.0002 ns
      - routed layout
    * - SAR hold slack, fast corner, 5 % derate
      - at least 0
      -
-     - 0.124 ns
+     - 0.1145 ns
      - routed layout
 
 The conversion gain includes the LNA (about 18 dB into the mixer at tt), the
 mixer and IF chain, and the IF low-pass. The SAR raised done at every corner
-of the whole channel, at codes 6 (ff_cold) to 14 (ss_hot). The per-device operating points
+of the whole channel, at codes 7 (ff_cold) to 15 (ss_hot). The per-device operating points
 are in ``operating_points.rst``, the swing of every DAC code in
 ``lo_sweep.rst``, and the crossed corners in ``crossings.rst``. The trim
 runs include mismatch but no noise, because ngspice's devices are silent in
@@ -257,8 +266,9 @@ capacitor holds the DAC's bias line through a code step, and the hold node (a
 110 fF capacitor, about 220 fF with the comparator's gate) is bled by 200 uA,
 so it settles before the delayed strobe. The main detector reads the quad through 100 fF and follows the larger
 single-ended peak, so its rise at 300 mV differential depends on the quad
-waveform's harmonics and moves from about 67 mV at ss_hot to 97 mV at ff_cold
-(``lo_codes``, schematic LO path, extracted core). The threshold
+waveform's harmonics and moved from about 67 mV at ss_hot to 97 mV at ff_cold
+(``lo_codes``, schematic LO path, extracted core, with the earlier 100 uA
+bleed; not measured again at 300 mV with 200 uA). The threshold
 det_ref_p - det_ref_n of 80 mV centres the trimmed swing in its window over
 the corners. The comparator is a two-stage continuous NMOS preamplifier
 (about 45 ps, so it follows the hold nodes) ahead of a StrongARM, whose
@@ -280,7 +290,83 @@ and ``comparator_timing`` holds cmp to 1.85 ns at every corner. Each analog
 corner is paired with a Liberty corner: ss_hot and ss_cold with slow, tt with
 typical and ff_cold with fast.
 
-CLOCK_PLAN_TABLE
+The table is from the rehearsal of ``.ci/run`` on commit a302e54: delta, t_dec and cmp valid from
+``comparator_timing``, the time from the code to the strobe and the residue
+from ``settle`` (each bench prints its own delta, which differs by up to
+17 ps with the clock net's load), and t_code, L and t_in from ``make
+sar-flow`` (``doc/sar_flow.rst``). The first inequality shows as a residue
+under 0.5 mV at the strobe, the second as a capture margin of at least 0 ns.
+At the slow pairing the settle bench steps the code at the SDC's due time
+(0.70 ns), and at tt and ff_cold at the typical and fast Liberty's routed
+code time. Both are schematic figures, with the extracted core in the LO
+path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - t_code (ns)
+     - delta (ns)
+     - code to strobe (ns)
+     - residue at the strobe (mV)
+     - t_dec, 0.5 mV (ns)
+     - cmp valid (ns)
+     - t_in (ns)
+     - capture, 2.0 + L - t_in (ns)
+     - capture margin (ns)
+   * - tt
+     - typical
+     - 0.441
+     - 0.310
+     - 0.879
+     - 0.297
+     - 0.240
+     - 1.553
+     - 0.273
+     - 1.929
+     - 0.376
+   * - ss_hot
+     - slow
+     - 0.700
+     - 0.424
+     - 0.741
+     - 0.402
+     - 0.370
+     - 1.797
+     - 0.449
+     - 1.873
+     - 0.075
+   * - ss_cold
+     - slow
+     - 0.700
+     - 0.413
+     - 0.728
+     - 0.489
+     - 0.423
+     - 1.840
+     - 0.449
+     - 1.873
+     - 0.033
+   * - ff_cold
+     - fast
+     - 0.294
+     - 0.231
+     - 0.942
+     - 0.394
+     - 0.163
+     - 1.394
+     - 0.180
+     - 1.956
+     - 0.561
+
+At the slow pairing the decision takes longer than the 0.30 ns that the plan
+gave it (0.370 ns at ss_hot, 0.423 ns at ss_cold), because the preamplifier
+trades gain for the speed it needs to follow the hold nodes. delta is shorter
+to match, so cmp is still valid inside the 1.85 ns that ``flow/sar.sdc``
+gives it, and the hold nodes settle inside the shorter window thanks to their
+200 uA bleed. The comparator's input-referred offset sigma is about 2 mV by
+area scaling from its 16 um by 0.5 um input pair, and it was not simulated.
 
 
 Drawn Gilbert core
@@ -415,12 +501,13 @@ analysis and its devices are silent in transient, so
 decision (clock in the decision phase, the StrongARM pair's drains held at
 their precharge level) and integrates the .noise spectrum of the idle
 detectors, the preamplifier and the StrongARM pair over one integration
-time, referred to the comparator's input. It gives 0.28 mV rms at tt,
-0.33 mV at ss_hot and 0.24 mV at ff_cold. Through the detector's eta of
-about 0.5, 0.33 mV at the comparator is about 1.3 mV rms of swing, 0.45 %
-of 300 mV, against the trim budget's 4 % for offset at 3 sigma. The offset
-sigma is the preamplifier pair's design figure, 1.4 mV, and no mismatch run
-measures it for the model.
+time, referred to the comparator's input. It gives 0.36 mV rms at tt,
+0.46 mV at ss_hot, 0.31 mV at ss_cold and 0.31 mV at ff_cold (the model
+bench in the rehearsal of a302e54). Through the detector's eta of about 0.5,
+0.46 mV at the comparator is about 1.8 mV rms of swing, 0.6 % of 300 mV. The
+offset sigma is 2.0 mV, the preamplifier pair's figure scaled by gate area
+from 1.4 mV for the earlier 32 um pair, and no mismatch run measures it for
+the model.
 
 To use the model, instantiate ``downconverter_model`` beside ``sar`` and
 give it a parameter file with ``+params=PATH`` (or the ``PARAMS``

@@ -29,45 +29,55 @@ and every channel run simulates its extracted netlist.
 
 ## Results
 
-The figures below come from `.ci/run` of commit 4304c0b in a fresh clone on
-the development machine (8 cores), at the corners tt, ss_hot, ss_cold and
+The figures below come from a rehearsal of `.ci/run` on commit a302e54 in a
+fresh clone on the development machine (8 cores), at the corners tt, ss_hot, ss_cold and
 ff_cold, with four fixed mismatch seeds a corner for the trim. *Extracted*
 means the whole channel with the Gilbert core simulated from its extracted
 layout and every other block from its schematic. *Model* means the
 real-number model on parameters that the same run measured at that corner.
-The full table is in `doc/datasheet.rst`.
+The LO pass-through gain is from `signoff sim signoff/downconverter.toml
+lo_pass` on commit af0bca9, because that bench stopped in the rehearsal
+(its park resistors were sized for the earlier 100 uA detector bleed). The
+full table is in `doc/datasheet.rst`.
 
 | Figure | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain at 82 GHz, whole channel with the SAR acting | at least 14 dB | 30.6 dB | 24.1 dB (ss_hot) | extracted | met |
-| Lowest conversion gain 75 to 90 GHz | at least 14 dB | 30.6 dB | 23.6 dB (ss_hot, 90 GHz) | extracted | met |
+| Conversion gain at 82 GHz, whole channel with the SAR acting | at least 14 dB | 30.7 dB | 24.2 dB (ss_hot) | extracted | met |
+| Lowest conversion gain 75 to 90 GHz | at least 14 dB | 30.7 dB | 23.7 dB (ss_hot, 90 GHz) | extracted | met |
 | Gain ripple 75 to 90 GHz | at most 4 dB | 0.88 dB | 1.23 dB (ff_cold) | extracted | met |
-| Differential S11, 75 to 90 GHz | at most -8 dB | -13.5 dB | -12.0 dB (ss_hot) | extracted core as the LNA's load | met |
+| Differential S11, 75 to 90 GHz | at most -8 dB | -13.4 dB | -12.0 dB (ss_hot) | extracted core as the LNA's load | met |
 | LNA noise figure, 75 to 90 GHz | at most 8.5 dB | 4.5 dB | 6.4 dB (ss_hot) | extracted core as the LNA's load, .noise | met |
-| LO swing at the quad after trim, four seeds a corner | 240 to 360 mV | 284 to 298 mV | 246 to 329 mV over all | schematic LO path, extracted core | met |
-| Clocks from reset release to the final code | at most 12 | 9 | 9 | schematic LO path, extracted core | met |
+| LO swing at the quad one clock after done, four seeds a corner | 240 to 360 mV | 272 to 312 mV | 241.5 to 349.7 mV over all | schematic LO path, extracted core | met |
+| Clocks from reset release to done | at most 12 | 10 | 10 | schematic LO path, extracted core | met |
 | LO pass-through gain at 65 GHz | at least 3 dB | 6.1 dB | 4.1 dB (ss_hot) | schematic LO path, extracted core | met |
-| Power, both rails, after trim | at most 290 mW | 220 mW | | extracted | met |
+| Power, both rails, after trim | at most 290 mW | 222 mW | | extracted | met |
 | Input 1 dB compression at 82 GHz (stretch) | at least -35 dBm | -32.9 dBm | | extracted | met |
 | LNA noise figure at tt (stretch) | at most 7 dB | 4.5 dB | | extracted core as the LNA's load | met |
-| Model against transistors, gain at 82 GHz | at most 1 dB | 0.22 dB | 0.47 dB (ss_cold) | model, extracted | met |
-| SAR bench around the model | no failed check | 0 of 37 | | model and RTL | met |
+| cmp valid after the clock edge, 0.5 mV input | at most 1.85 ns (`flow/sar.sdc`) | 1.553 ns | 1.840 ns (ss_cold) | schematic | met |
+| Hold-node residue at the delayed strobe | at most 0.5 mV | 0.30 mV | 0.49 mV (ss_cold) | schematic LO path, extracted core | met |
+| Model against transistors, gain at 82 GHz | at most 1 dB | 0.22 dB | 0.49 dB (ss_cold) | model, extracted | met |
+| SAR bench around the model | no failed check | 0 of 48 | | model and RTL | met |
 | SAR route violations | none | 0 | | routed layout | met |
-| SAR setup slack at the slow corner | at least 0 | | -0.586 ns | routed layout | open |
-| SAR hold slack at the fast corner | at least 0 | | 0.124 ns | routed layout | met |
+| SAR setup slack at the slow corner | at least 0 | | 0.0002 ns | routed layout | met |
+| SAR hold slack at the fast corner | at least 0 | | 0.1145 ns | routed layout | met |
+
+The SAR runs as it is routed. In every transistor run it reads cmp at the
+time its flops would (the clock tree's early arrival less the input gate and
+setup of the paired Liberty corner) and sets its code at the routed
+clock-to-code time, so the trim and the whole channel close the loop with
+the timing that `make sar-flow` reports. The clock plan's table, corner by
+corner, is in `doc/datasheet.rst`.
 
 The LO swing with the LO arriving 10 ns after reset release is a make target
-(`make late-lo`), since the SAR bench covers a late LO around the model. Its
-last run gave 290 mV at tt with done at the 15th clock.
+(`make late-lo`), since the SAR bench covers a late LO around the model.
+Its last run (`make late-lo` on the tree of a302e54) gave 299.9 mV at tt,
+with the first search restarted and done at the 17th clock.
 
-Two rows are open. The detector gap under mismatch reaches 5.03 mV on one
-seed at ss_hot against 5 mV. The routed SAR sets its code 0.69 ns after the
-clock edge at the slow corner, later than the clock plan allows the analog
-loop, so its setup slack is -0.586 ns. The planted fault that halves bit 4 of
-the DAC is not caught by the model's code-31 row, which it leaves 1.6 mV
-over its 400 mV limit, and is caught by the model's DAC-line row. Every open item,
-with its reason and best figure, is listed in `signoff/pending`, which CI
-prints.
+One row is open. The detector gap under mismatch reaches 8.10 mV on one
+seed at ss_hot against 5 mV, and that seed leaves 5 mV at every corner. The planted fault that halves bit 4 of the DAC is not
+caught by the model's code-31 row, which it leaves just over its 400 mV
+limit, and is caught by the model's DAC-line row. Every open item, with its
+reason and best figure, is listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -95,8 +105,11 @@ OpenROAD flow in `build/flow` (`make sar-layout-png` redraws
 `doc/sar_layout.png`). `make crossings` runs the blocks' short benches at the
 crossed corners and rewrites `doc/crossings.rst`. `make op-tables` and
 `make lo-sweep` rewrite the operating-point tables and the DAC sweep in
-`doc/`, `make late-lo` runs the 36 ns trim with the LO arriving 10 ns after
-reset release, and `make plots` (which needs matplotlib) redraws the
+`doc/`, `make late-lo` runs the 35 ns trim with the LO arriving 10 ns after
+reset release, `make solver-study` holds the trim's and the channel's
+solver settings against a gear reltol 1e-5 reference and rewrites
+`doc/solver_study_trim.rst` and `doc/solver_study_channel.rst`, and `make
+plots` (which needs matplotlib) redraws the
 datasheet's plots from a finished sign-off run. `.ci/run` installs what a
 fresh machine lacks and calls `make test`.
 
