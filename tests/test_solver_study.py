@@ -28,22 +28,24 @@ def write_run(folder, name, figures):
     return run
 
 
+def picked(folder, figure):
+    return output(f"puts [lsort [lmap f [pick_runs [glob {folder}/*] {figure}] {{file tail $f}}]]").split()
+
+
 def test_picks_the_sample_nearest_the_trip_in_either_order(tmp_path):
     print("per corner, the sample with the least near_trip_mv")
     write_run(tmp_path, "tt_sample_1", {"near_trip_mv": 3.5})
     write_run(tmp_path, "tt_sample_2", {"near_trip_mv": 0.4})
     write_run(tmp_path, "ss_hot_sample_1", {"near_trip_mv": 0.2})
     write_run(tmp_path, "ss_hot_sample_2", {"near_trip_mv": 2.0})
-    picked = output(f"puts [lsort [lmap f [pick_runs [glob {tmp_path}/*] near_trip_mv] {{file tail $f}}]]")
-    assert picked.split() == ["ss_hot_sample_1", "tt_sample_2"]
+    assert picked(tmp_path, "near_trip_mv") == ["ss_hot_sample_1", "tt_sample_2"]
 
 
 def test_picks_every_run_with_all(tmp_path):
     print("'all' keeps each run, samples or none")
     write_run(tmp_path, "tt", {"gain_db": 30})
     write_run(tmp_path, "ss_hot", {"gain_db": 24})
-    picked = output(f"puts [lsort [lmap f [pick_runs [glob {tmp_path}/*] all] {{file tail $f}}]]")
-    assert picked.split() == ["ss_hot", "tt"]
+    assert picked(tmp_path, "all") == ["ss_hot", "tt"]
 
 
 def test_pick_fails_on_a_missing_or_garbled_figure(tmp_path):
