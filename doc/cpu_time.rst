@@ -344,7 +344,10 @@ its own setting, picks at each corner the sample whose search passed nearest
 the trip (the least ``near_trip_mv``, the comparator's input gap at a
 decision's strobe), and reruns that sample's deck at gear, reltol 1e-5. It
 does the same for the channel at tt and ss_hot. ``scripts/solver_study.tcl``
-writes the comparison tables below. A setting is kept when the swing stays
+writes the comparison tables below. The tables on this tree come from the
+target's steps run one by one, with the references started corner by corner
+as the trim runs finished, and compared afterwards with the script's
+``-reuse`` option. A setting is kept when the swing stays
 within 1 % and every gain within 0.1 dB, and when none of the 16 trim runs
 stops.
 
