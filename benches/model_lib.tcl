@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] waveform.tcl]
 set model_tones {75e9 78e9 82e9 86e9 90e9}
 set model_lo_hz 65e9
 
-# offset sigma of the comparator's preamplifier pair, 16 um by 0.5 um (cells/comparator.spice),
-# scaled by gate area from 1.4 mV for 32 um by 0.5 um
+# the comparator's offset sigma, an area estimate for its 16 um by 0.5 um preamplifier pair
+# (cells/comparator.spice) and not a measured sigma; area scaling underestimates it
 set model_offset_sigma_mv 2.0
 
 # the two lower LO levels of benches/model_lo.sp

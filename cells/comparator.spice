@@ -7,7 +7,7 @@
 
 * preamplifier input pair
 * 16 um by 0.5 um, half the gate of the 32 um pair, so a 50 mV step on the 250 ohm hold node
-* settles about 0.13 ns sooner. Its offset sigma scales from 1.4 to about 2 mV.
+* settles about 0.13 ns sooner. Its offset sigma is not measured (datasheet, Trim).
 xma1 first_n inp pre_tail gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
 xma2 first_p inn pre_tail gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
 * triode tail, about 530 uA at ss_hot and 770 uA at tt

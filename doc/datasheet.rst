@@ -52,7 +52,11 @@ Pins
      - ground
    * - ib_rf, ib_lo
      - input
-     - 200 uA bias currents sunk into the chip
+     - bias currents sunk into the chip. Every figure of this datasheet is
+       taken with a 200 uA source on each pin with 100 kohm to ground in
+       parallel, so less than 200 uA reaches each pin. With 200 uA into each
+       pin every bias current and the power rise in proportion, and the
+       mixer tail's V_CE at ss_cold falls below 0.6 V.
    * - det_ref_p, det_ref_n
      - input
      - detector base biases, 1.65 V in common mode through 1 kohm each
@@ -89,6 +93,12 @@ The corners are tt (3.3 V, 27 C), ss_hot (ss with wcs passives and HBTs,
 3.135 V, 85 C), ss_cold (the same at -20 C) and ff_cold (ff with bcs passives
 and HBTs, 3.465 V, -20 C), with vdd_logic at 1.2 V, 1.14 V and 1.26 V. The
 mismatch runs draw four fixed seeds at each corner.
+
+Each bias pin, ib_rf and ib_lo, is fed by a 200 uA source with 100 kohm to
+ground in parallel (``benches/sources.inc``), so less than 200 uA reaches the
+pin, and every current of the channel is mirrored from what does. With
+200 uA into each pin every bias current and the power rise in proportion,
+and at ss_cold the mixer tail's V_CE falls below 0.6 V.
 
 Performance
 -----------
@@ -185,12 +195,14 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - 6.1 dB
      - 4.1 dB (ss_hot)
      - schematic LO path, extracted core
-   * - Power, both rails, after trim
+   * - Power, both rails, after trim, each bias pin fed by 200 uA with
+       100 kohm to ground in parallel
      - at most 290 mW
      - 222 mW
      -
      - extracted
-   * - Highest and lowest HBT V_CE
+   * - Highest and lowest HBT V_CE, each bias pin fed by 200 uA with
+       100 kohm to ground in parallel
      - at most 1.6 V at ff_cold, at least 0.6 V at ss_cold and at ff_cold
        moved to 85 C and 3.135 V
      -
@@ -211,7 +223,8 @@ load the LO driver with the mixer cell, so they too carry the extracted core.
      - 30.45 against 30.67 dB (0.22 dB)
      - 0.49 dB (ss_cold, 28.82 against 29.31 dB)
      - model, extracted
-   * - Model trims failed at -3, -1, +1 and +3 sigma of comparator offset
+   * - Model trims failed at comparator offsets of -3, -1, +1 and +3 times
+       2.0 mV, an area estimate and not a measured sigma
      - none
      - 0
      - 0
@@ -274,6 +287,14 @@ the corners. The comparator is a two-stage continuous NMOS preamplifier
 (about 45 ps, so it follows the hold nodes) ahead of a StrongARM, whose
 decision drives cmp through a set-reset output stage with a keeper, so cmp
 holds between strobes.
+
+The comparator's offset sigma has not been measured. The model takes 2.0 mV,
+scaled by gate area from the 16 um by 0.5 um input pair, and area scaling
+underestimates the offset. The trim runs' mismatch seeds carry the
+comparator's own mismatch, but at ff_cold a negative comparator offset of
+three times its mismatch sigma ends the trim below 240 mV: the trim fails
+there. The model's trims at -3 to +3 times 2.0 mV therefore do not give the
+trim's yield at three sigma of offset.
 
 Clock plan
 ----------
@@ -365,8 +386,7 @@ gave it (0.370 ns at ss_hot, 0.423 ns at ss_cold), because the preamplifier
 trades gain for the speed it needs to follow the hold nodes. delta is shorter
 to match, so cmp is still valid inside the 1.85 ns that ``flow/sar.sdc``
 gives it, and the hold nodes settle inside the shorter window thanks to their
-200 uA bleed. The comparator's input-referred offset sigma is about 2 mV by
-area scaling from its 16 um by 0.5 um input pair, and it was not simulated.
+200 uA bleed. The comparator's offset is discussed under Trim.
 
 
 Drawn Gilbert core
@@ -505,9 +525,7 @@ time, referred to the comparator's input. It gives 0.36 mV rms at tt,
 0.46 mV at ss_hot, 0.31 mV at ss_cold and 0.31 mV at ff_cold (the model
 bench in the rehearsal of a302e54). Through the detector's eta of about 0.5,
 0.46 mV at the comparator is about 1.8 mV rms of swing, 0.6 % of 300 mV. The
-offset sigma is 2.0 mV, the preamplifier pair's figure scaled by gate area
-from 1.4 mV for the earlier 32 um pair, and no mismatch run measures it for
-the model.
+model's offset sigma is described under Trim.
 
 To use the model, instantiate ``downconverter_model`` beside ``sar`` and
 give it a parameter file with ``+params=PATH`` (or the ``PARAMS``
@@ -562,10 +580,10 @@ corner, writes ``downconverter.params`` into its run folder, trims with the
 model and the SAR, and compares the model's gain at 82 GHz with the whole
 channel's, run as transistors with the extracted core at the model's code for
 3 ns. ``sar_bench`` (``tb/sar_bench.sv``) checks the SAR around the model at
-tt: offsets of -3, 0 and +3 sigma, the swing's slope moved by 30 % either
-way, an LO switched on before the first decision, after the second and the
-fourth, between the last decision and the check, and after a whole search,
-and a reset in the middle of a search.
+tt: offsets of -3, 0 and +3 times the model's offset sigma, the swing's
+slope moved by 30 % either way, an LO switched on before the first decision,
+after the second and the fourth, between the last decision and the check,
+and after a whole search, and a reset in the middle of a search.
 
 SAR layout
 ----------

@@ -546,8 +546,7 @@ Preamplifier too slow for the loop
    (ss_cold), and pMOS devices equalize the StrongARM's nodes on each
    precharge, since at that gain the latch otherwise kept a memory of its
    last decision. The first pair is 16 um by 0.5 um, half the gate on each
-   hold node, for an offset sigma of about 2 mV by area scaling (not
-   simulated). The slower decision (0.369 ns at ss_hot, 0.417 ns at ss_cold)
+   hold node; its offset sigma was not simulated. The slower decision (0.369 ns at ss_hot, 0.417 ns at ss_cold)
    is paid for by a shorter delta (0.424 and 0.413 ns), so cmp is still
    valid by 1.834 ns. ``comparator_timing`` now also steps its input from
    50 mV the other way 0.35 ns before the strobe, through its 250 ohm

@@ -155,7 +155,8 @@ numbering continues from the table above.
      - ``sar_bench`` at tt (37 checks around the model, on parameters from
        its own block runs) and the project row ``model_trim`` on
        ``model.trim_failures`` at every corner (trims at -3, -1, +1 and +3
-       sigma of comparator offset).
+       times the model's 2.0 mV offset, an area estimate and not a
+       measured sigma).
    * - 11
      - The drawn core was budgeted on gain alone. 10 fF on each IF net moves
        the ff_cold ripple from 4.39 to about 4.76 dB while the gain margin
@@ -236,3 +237,9 @@ numbering continues from the table above.
        every corner.
      - ``settle`` and ``comparator_timing`` at tt, ss_hot, ss_cold and
        ff_cold (rows ``trim_residue`` and ``comparator_cmp_valid``).
+   * - 19
+     - The pin table asked for 200 uA into each bias pin; the benches'
+       source leaks part of it. The offset sigma was an area estimate.
+     - moderate
+     - The documents name the source and withdraw the sigma.
+     - none; documents only

@@ -50,7 +50,7 @@ full table is in `doc/datasheet.rst`.
 | LO swing at the quad one clock after done, four seeds a corner | 240 to 360 mV | 272 to 312 mV | 241.5 to 349.7 mV over all | schematic LO path, extracted core | met |
 | Clocks from reset release to done | at most 12 | 10 | 10 | schematic LO path, extracted core | met |
 | LO pass-through gain at 65 GHz | at least 3 dB | 6.1 dB | 4.1 dB (ss_hot) | schematic LO path, extracted core | met |
-| Power, both rails, after trim | at most 290 mW | 222 mW | | extracted | met |
+| Power, both rails, after trim, each bias pin fed by 200 uA with 100 kohm to ground in parallel | at most 290 mW | 222 mW | | extracted | met |
 | Input 1 dB compression at 82 GHz (stretch) | at least -35 dBm | -32.9 dBm | | extracted | met |
 | LNA noise figure at tt (stretch) | at most 7 dB | 4.5 dB | | extracted core as the LNA's load | met |
 | cmp valid after the clock edge, 0.5 mV input | at most 1.85 ns (`flow/sar.sdc`) | 1.553 ns | 1.840 ns (ss_cold) | schematic | met |
