@@ -293,8 +293,8 @@ scaled by gate area from the 16 um by 0.5 um input pair, and area scaling
 underestimates the offset. The trim runs' mismatch seeds carry the
 comparator's own mismatch, but at ff_cold a negative comparator offset of
 three times its mismatch sigma ends the trim below 240 mV: the trim fails
-there. The model's trims at -3 to +3 times 2.0 mV therefore do not give the
-trim's yield at three sigma of offset.
+there. The model's trims at up to three times that estimate therefore do
+not give the trim's yield at three sigma of offset.
 
 Clock plan
 ----------

@@ -546,11 +546,12 @@ Preamplifier too slow for the loop
    (ss_cold), and pMOS devices equalize the StrongARM's nodes on each
    precharge, since at that gain the latch otherwise kept a memory of its
    last decision. The first pair is 16 um by 0.5 um, half the gate on each
-   hold node; its offset sigma was not simulated. The slower decision (0.369 ns at ss_hot, 0.417 ns at ss_cold)
-   is paid for by a shorter delta (0.424 and 0.413 ns), so cmp is still
-   valid by 1.834 ns. ``comparator_timing`` now also steps its input from
-   50 mV the other way 0.35 ns before the strobe, through its 250 ohm
-   source, and counts those decisions.
+   hold node; its offset sigma was not simulated. The slower decision
+   (0.369 ns at ss_hot, 0.417 ns at ss_cold) is paid for by a shorter delta
+   (0.424 and 0.413 ns), so cmp is still valid by 1.834 ns.
+   ``comparator_timing`` now also steps its input from 50 mV the other way
+   0.35 ns before the strobe, through its 250 ohm source, and counts those
+   decisions.
 
 Hold node too slow for the shorter delta
    With delta cut to about 0.42 ns at the slow corners, the code reaches

@@ -155,8 +155,8 @@ numbering continues from the table above.
      - ``sar_bench`` at tt (37 checks around the model, on parameters from
        its own block runs) and the project row ``model_trim`` on
        ``model.trim_failures`` at every corner (trims at -3, -1, +1 and +3
-       times the model's 2.0 mV offset, an area estimate and not a
-       measured sigma).
+       times the model's offset sigma, an area estimate and not a measured
+       sigma).
    * - 11
      - The drawn core was budgeted on gain alone. 10 fF on each IF net moves
        the ff_cold ripple from 4.39 to about 4.76 dB while the gain margin
